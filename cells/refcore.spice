@@ -1,0 +1,149 @@
+.subckt refcore vdd vss en vx vtop vo1 vo2 ich vbp ready
+
+* pass device, eight units for 2(ictat+iptat)
+xmldo1 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.15 ua a unit
+xmldo2 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo3 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo4 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo5 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo6 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo7 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldo8 vtop vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ldo copy into ich
+xmch1 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five of eight units sets kl
+xmch2 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmch3 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmch4 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmch5 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* branch 1, r1a about 1.95 mohm in 150 kohm segments
+xr1a1 vtop r1a1 vss sky130_fd_pr__res_high_po w=1 l=460 $ 150 kohm segment shared by r1a, r1b and r0
+xr1a2 r1a1 r1a2 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a3 r1a2 r1a3 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a4 r1a3 r1a4 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a5 r1a4 r1a5 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a6 r1a5 r1a6 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a7 r1a6 r1a7 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a8 r1a7 r1a8 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a9 r1a8 r1a9 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a10 r1a9 r1a10 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a11 r1a10 r1a11 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a12 r1a11 r1a12 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a13 r1a12 vo1 vss sky130_fd_pr__res_high_po w=1 l=460
+xm1 vtop vtop vo1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 0.3 ua, vgs near 0.55 v
+
+* ptat copy of m1, k = 1
+xm1c c1 vtop vo1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmk1 d1 vtop c1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so vgs stays below vgs(m1)
+xmpd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc1 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units set kp
+xmpc2 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc3 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* branch 2, r1b and r0
+xr1b1 vtop r1b1 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b2 r1b1 r1b2 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b3 r1b2 r1b3 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b4 r1b3 r1b4 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b5 r1b4 r1b5 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b6 r1b5 r1b6 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b7 r1b6 r1b7 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b8 r1b7 r1b8 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b9 r1b8 r1b9 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b10 r1b9 r1b10 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b11 r1b10 r1b11 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b12 r1b11 r1b12 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b13 r1b12 vo2 vss sky130_fd_pr__res_high_po w=1 l=460
+xr01 vtop r01 vss sky130_fd_pr__res_high_po w=1 l=460 $ r0 = 2 segments for n vt ln(8) at 0.3 ua
+xr02 r01 g2 vss sky130_fd_pr__res_high_po w=1 l=460
+xm2a g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight units of m1
+xm2b g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2d g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2e g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2f g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2g g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2h g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ptat copy of m2, 8k units, biases vbp
+xm2ca c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2cb c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2cc c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2cd c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2ce c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2cf c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2cg c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2ch c2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmk2 vbp vtop c2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power down
+xenb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdvx vx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdd1 d1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* start-up detector, trips near a tenth of iref
+xdlo nlo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 units of mpd2 against 0.44 ua
+xklo1 nlo vdd klo1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 in series, 0.44 ua reference
+xklo2 klo1 vdd klo2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo3 klo2 vdd klo3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo4 klo3 vdd klo4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo5 klo4 vdd klo5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo6 klo5 vdd klo6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo7 klo6 vdd klo7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo8 klo7 vdd klo8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo9 klo8 vdd klo9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo10 klo9 vdd klo10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo11 klo10 vdd klo11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo12 klo11 vdd klo12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo13 klo12 vdd klo13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo14 klo13 vdd klo14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo15 klo14 vdd klo15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xklo16 klo15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ready detector, trips near a third of iref
+xdhi nhi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 units of mpd2 against 0.88 ua
+xkhi1 nhi vdd khi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 in series, 0.88 ua reference
+xkhi2 khi1 vdd khi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi3 khi2 vdd khi3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi4 khi3 vdd khi4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi5 khi4 vdd khi5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi6 khi5 vdd khi6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi7 khi6 vdd khi7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkhi8 khi7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up pull on vx while en and not nlo
+xsup1 su nlo sup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsup2 sup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsun1 su nlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsun2 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu vx su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ some 20 ua, overrides the ota
+
+* ready latch, set by nhi, cleared by low current or en low
+xrsp1 rst nlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrsp2 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrsn1 rst nlo rsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsn2 rsn en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdp1 rdq rst rdp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdp2 rdp rdqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdn1 rdq rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdn2 rdq rdqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrbp1 rdqb nhi rbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrbp2 rbp rdq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrbn1 rdqb nhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrbn2 rdqb rdq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrip rdi rdq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ buffer from the reset-dominant side
+xrin rdi rdq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrop ready rdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xron ready rdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load estimate
+cw_vtop vtop vss 20f
+cw_vx vx vss 10f
+cw_ich ich vss 20f
+cw_vbp vbp vss 10f
+cw_d1 d1 vss 5f
+.ends
