@@ -1,55 +1,146 @@
-comparator block: delay, hysteresis and supply current
+comparator block bench
 
-.param vthr=0.40 enable=1
-.param slope=0.8e6 peak={vthr+0.04} start=1u rampt={peak/slope} dropt=20n gap=500n
-.param t1={start+rampt} t2={t1+dropt} t3={t2+gap} t4={t3+rampt} t5={t4+dropt}
-.param tri0={t5+gap} tri1={tri0+100n} tri2={tri1+500n} tri3={tri2+20u} tri4={tri3+20u}
+.param vlow=0.40 vhigh=0.58 slope=0.8e6 over=0.024 drop=20n rest=500n span=0.01 sweep=5u
+.param start1=2u
 
-* supply, measured at the block
 vsupply vdd 0 {vdd}
-vmeas vdd vdd_dut 0
+vsense vdd vdd_dut 0
 
-* bias as the core makes it
-xmbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibias vbp 0 {0.3u*enable}
-xmhold vbp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbp as the core makes it
+xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vbp 0 0.3u
+xpulldown vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* enable
-ven en_src 0 {enable*vdd}
-ren en_src en 10k
+venable enable_source 0 {vdd}
+renable enable_source en 10k
 
-* threshold node, as at vo1
-vth inn_src 0 {vthr}
-rth inn_src inn 450k
-cth inn 0 0.5p
+* threshold from the 450 kohm trim string
+vthreshold threshold_source 0 pwl(0 {vlow} {step} {vlow} {step+10n} {vhigh})
+rthreshold threshold_source inn 450k
+cthreshold inn 0 0.5p
 
-* two ramps with latch discharge, then a slow triangle for hysteresis
-vramp inp_src 0 pwl(0 0 {start} 0 {t1} {peak} {t2} 0 {t3} 0 {t4} {peak} {t5} 0
-+ {tri0} 0 {tri1} {vthr-0.02} {tri2} {vthr-0.02} {tri3} {vthr+0.02} {tri4} {vthr-0.02})
-rinp inp_src inp 1k
+* Each threshold gets two ramps from 0 V, each ending in a 20 ns discharge and
+* a 500 ns rest, then a slow triangle of 10 mV either side for the hysteresis.
+.param rise1={(vlow+over)/slope} rise2={(vhigh+over)/slope}
+.param peak1={start1+rise1} zero1={peak1+drop} again1={zero1+rest} peak1b={again1+rise1}
+.param zero1b={peak1b+drop} end1={zero1b+rest} below1={end1+1.1u} above1={below1+sweep}
+.param step={above1+sweep+200n} start2={step+3u}
+.param peak2={start2+rise2} zero2={peak2+drop} again2={zero2+rest} peak2b={again2+rise2}
+.param zero2b={peak2b+drop} end2={zero2b+rest} below2={end2+1.1u} above2={below2+sweep}
+.csparam vlow={vlow} start1={start1} again1={again1} zero1b={zero1b} end1={end1} below1={below1} above1={above1}
+.csparam start2={start2} again2={again2} end2={end2} below2={below2} above2={above2}
+.csparam stop={above2+sweep+200n}
+vramp ramp_source 0 pwl(0 0 {start1} 0 {peak1} {vlow+over} {zero1} 0 {again1} 0
++ {peak1b} {vlow+over} {zero1b} 0 {end1} 0 {end1+100n} {vlow-span} {below1} {vlow-span}
++ {above1} {vlow+span} {above1+sweep} {vlow-span} {above1+sweep+100n} 0
++ {start2} 0 {peak2} {vhigh+over} {zero2} 0 {again2} 0
++ {peak2b} {vhigh+over} {zero2b} 0 {end2} 0 {end2+100n} {vhigh-span} {below2} {vhigh-span}
++ {above2} {vhigh+span} {above2+sweep} {vhigh-span} {above2+sweep+100n} 0)
+rramp ramp_source inp 100
 
 xdut vdd_dut 0 en vbp inp inn out comparator
 
-* latch input and wire
-clatch out 0 5f
-cwire out 0 10f
+* latch gate and wire
+cload out 0 15f
 
 .control
-save v(inp) v(inn) v(out) v(vdd) i(vmeas)
+save vdd inp inn out vsense#branch
+tran 0.1n $&stop 0 0.5n
 
-* nominal threshold
-tran 0.2n 46.5u 0 1n
 let diff = v(inp) - v(inn)
 let outn = v(out) / v(vdd)
-let iin = -i(vmeas)
-meas tran tcross when diff=0 rise=2
-meas tran tout when outn=0.5 rise=2
-meas tran tdrop when diff=0 fall=2
-meas tran tlow when outn=0.5 fall=2
-meas tran idd avg iin from=3.09e-6 to=4.16e-6
-meas tran tup when outn=0.5 rise=3
-meas tran tdown when outn=0.5 fall=3
-meas tran vup find diff at=tup
-echo done
+let ok = 1
+
+* threshold at 0.40 V
+let cross_a = -1
+let out_a = -1
+let fall_a = -1
+let low_a = -1
+let up_a = -1
+let down_a = -1
+let idd = -1
+let high_a = -1
+let rest_a = -1
+let inn_max = -1
+let inn_min = -1
+meas tran cross_a when diff=0 rise=1 td=$&again1
+meas tran out_a when outn=0.5 rise=1 td=$&again1
+meas tran fall_a when diff=0 fall=1 td=$&start1
+meas tran low_a when outn=0.5 fall=1 td=$&start1
+meas tran up_a find diff when outn=0.5 rise=1 td=$&below1
+meas tran down_a find diff when outn=0.5 fall=1 td=$&above1
+meas tran idd avg vsense#branch from=$&again1 to=$&end1
+meas tran high_a find outn at=$&above1
+meas tran rest_a max outn from=$&zero1b to=$&end1
+meas tran inn_max max v(inn) from=$&again1 to=$&end1
+meas tran inn_min min v(inn) from=$&again1 to=$&end1
+
+* threshold at 0.58 V
+let cross_b = -1
+let out_b = -1
+let fall_b = -1
+let low_b = -1
+let up_b = -1
+let down_b = -1
+meas tran cross_b when diff=0 rise=1 td=$&again2
+meas tran out_b when outn=0.5 rise=1 td=$&again2
+meas tran fall_b when diff=0 fall=1 td=$&start2
+meas tran low_b when outn=0.5 fall=1 td=$&start2
+meas tran up_b find diff when outn=0.5 rise=1 td=$&below2
+meas tran down_b find diff when outn=0.5 fall=1 td=$&above2
+
+* order checks catch a crossing taken from the wrong ramp
+if cross_a < again1 or out_a < cross_a or out_a > end1
+  let ok = 0
+end
+if fall_a < start1 or low_a < fall_a or low_a > again1
+  let ok = 0
+end
+if cross_b < again2 or out_b < cross_b or out_b > end2
+  let ok = 0
+end
+if fall_b < start2 or low_b < fall_b or low_b > again2
+  let ok = 0
+end
+if up_a = -1 or down_a = -1 or up_b = -1 or down_b = -1 or idd <= 0
+  let ok = 0
+end
+if high_a = -1 or rest_a = -1 or inn_max = -1 or inn_min = -1
+  let ok = 0
+end
+
+if ok = 1
+  let delay_ns = (out_a - cross_a) * 1e9
+  let delay_hi_ns = (out_b - cross_b) * 1e9
+  let recover_ns = max(low_a - fall_a, low_b - fall_b) * 1e9
+  let hyst_mv = (up_a - down_a) * 1e3
+  let hyst_hi_mv = (up_b - down_b) * 1e3
+  let offset_mv = (up_a + down_a) * 500
+  let offset_hi_mv = (up_b + down_b) * 500
+  let idd_ua = idd * 1e6
+  let swing_pct = (high_a - rest_a) * 100
+  let kick_mv = max(inn_max - vlow, vlow - inn_min) * 1e3
+  print delay_ns delay_hi_ns recover_ns hyst_mv hyst_hi_mv offset_mv offset_hi_mv idd_ua swing_pct kick_mv
+else
+  echo error: a measurement failed or came from the wrong edge
+  print cross_a out_a fall_a low_a up_a down_a idd cross_b out_b fall_b low_b up_b down_b
+end
+
+* en low, core holding vbp at vdd
+alter venable dc = 0
+alter ibias dc = 0
+tran 1n 3u
+let off = -1
+let out_off = -1
+meas tran off avg vsense#branch from=2u to=3u
+meas tran out_off max v(out) from=1u to=3u
+if off = -1 or out_off = -1
+  echo error: no disabled current
+else
+  let off_na = off * 1e9
+  let out_off_mv = out_off * 1e3
+  print off_na out_off_mv
+end
 .endc
+
 .end

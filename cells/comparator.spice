@@ -1,31 +1,70 @@
 .subckt comparator vdd vss en vbp inp inn out
 
-* input pair
-xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; ten bias units, 3 ua
-xmp1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small gate load on inn
-xmp2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmp1
+* tail from vbp
+xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit, fourteen make 4.2 ua for speed at ss
+xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt10 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt11 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt12 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt13 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
+xmt14 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
 
-* load with hysteresis
-xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode, small node
-xmn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xmn1
-xmn3 d1 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cross ratio sets hysteresis
-xmn4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xmn3
+* input pair
+* The pair sits in the vdd well. Body effect lifts the tail at ff and 125 C,
+* so the pair stays saturated with the threshold at 0.31 V.
+xmp1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 0.58 v and ss
+xmp2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmp1
+
+* diode and cross-coupled load
+xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keeps d1 low, short for a fast node
+xmn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmn1
+xmn3 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 of the diode, gain without hysteresis
+xmn4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xmn3
 
 * second stage
-xmn5 o2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; trips just past balance
-xmp5 o2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; five bias units
+xmn5 mirror d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ longer than the diode for gain at 125 c
+xmn6 o2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matches xmn5
+xmp5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for a fast mirror pole
+xmp6 o2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmp5
 
-* hold off
-xmp6 o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps out low while en is low
+* replica stage
+* xmp7 and xmn7 copy xmp5 and xmn5, so o3 switches with o2 at the mirror
+* voltage and the decision comes at balance. The o4 inverter is skewed high
+* to keep the replica drains near those of the mirror when o3 switches.
+xmp7 o3 o2 replica vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xmp5
+xmn7 o3 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ replica of xmn5
+xmn8 o4 o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips high
+xmp8 o4 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ strong, trips high
 
 * output inverter
-xmn7 out o2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives latch input
-xmp7 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives latch input
+xmn9 out o4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gate and wire, above minimum l for leakage
+xmp9 out o4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xmn9
 
-cw_tail tail vss 2f ; wire load estimate
-cw_d1 d1 vss 1f ; wire load estimate
-cw_d2 d2 vss 1f ; wire load estimate
-cw_o2 o2 vss 1f ; wire load estimate
-cw_out out vss 2f ; wire load estimate
+* enable
+* An lvt pfet leaks about 0.2 uA at ff and 125 C with its gate at vdd, so xmp7
+* has its own supply switch while o2 is held high.
+xmen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmsw replica enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mv at the replica current
+xmh1 o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o2 high while disabled
+xmh2 o3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o3 low, out low
+xmh3 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps tail leakage out of xmn5
+xmh4 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps tail leakage out of xmn6
+
+cw_tail tail vss 3f
+cw_d1 d1 vss 2f
+cw_d2 d2 vss 2f
+cw_mirror mirror vss 2f
+cw_o2 o2 vss 2f
+cw_o3 o3 vss 2f
+cw_o4 o4 vss 2f
+cw_out out vss 3f
 
 .ends comparator

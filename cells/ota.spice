@@ -20,32 +20,31 @@ xm1 gate2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xm2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm1
 
 * mirror load
-xm3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain and match
-xm4 gate2 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm3
+xm3 mirror mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain and match
+xm4 gate2 mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm3
 
 * second stage
-xm6a out gate2 source2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit, same density
-xm6b out gate2 source2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
-xm6c out gate2 source2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
-xm6d out gate2 source2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
+xm6a out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit, same density
+xm6b out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
+xm6c out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
+xm6d out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
 
-* The second stage sits on its own enable switch, so the held gate2 level draws
-* nothing from out while the core pulls it to vdd.
-xm8 source2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 1 mv
+* the mirror and the second stage share one enable switch, so with en low no path
+* runs from the held gate2 or from out to vss, through xm6 or through the input pair
+xm8 foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 1 mv at 3.6 ua
 
 * miller compensation
-* ugf is about gm(xm1)/(2 pi cc), with cc near 2 ff per um2 of w*l.
-xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=50 $ near 1/gm2, cancels the rhp zero
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ ugf near 1 mhz into 60 ff
+xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=50 $ near 1/gm of xm6
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pf, set with the loop
 
 * bias floor
 xm9 floor floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
-xm10 tail floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ a tenth of xm5
+xm10 tail floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half of xm11, as xm5 to xm7
 xm11 out floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a tenth of xm7
 xm12 floor en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ floor off while en low
-xr1 floor feed1 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ about 0.85 mohm a segment
-xr2 feed1 feed2 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
-xr3 feed2 feed3 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
+xr1 floor feed1 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ about 0.8 mohm a segment, narrow for area
+xr2 feed1 hold vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
+xr3 hold feed3 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
 xr4 feed3 feed4 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
 xr5 feed4 feed5 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
 xr6 feed5 feed6 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
@@ -54,18 +53,22 @@ xr8 feed7 feed vss sky130_fd_pr__res_high_po w=0.35 l=850 $ string of eight
 xm13 feed en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floor on with en
 
 * gate2 hold
-* With en low the same resistor feeds xm14 as a diode, so gate2 waits at the
-* working level and the miller capacitor is not slewed at start.
-xm14 feed gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm6 density at the feed current
-xm15 gate2 enb feed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage into gate2
+* while en is low vx sits at vdd, so gate2 is held one mldo vsg above its working
+* level. the miller capacitor then already holds its working voltage and does not
+* slew when the core releases vx. xr1 and xr2 feed the replica stack.
+xm14 knee knee hold hold sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mldo unit in its own well
+xm15 knee knee rest vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm6 density at the hold current
+xm16 rest enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica off with en
+xm17 gate2 en hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos, the hold level is near vdd
 
 * enable inverter
-xm16 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
-xm17 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
+xm18 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
+xm19 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
 
 cw_gate2 gate2 vss 3f $ wire load estimate
 cw_out out vss 4f $ wire load estimate
 cw_tail tail vss 2f $ wire load estimate
 cw_mirror mirror vss 2f $ wire load estimate
+cw_hold hold vss 2f $ wire load estimate
 
 .ends ota

@@ -17,20 +17,13 @@ xmch3 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmch4 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmch5 ich vx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* branch 1, r1a about 1.95 mohm in 150 kohm segments
+* branch 1, r1a about 0.9 mohm in 150 kohm segments
 xr1a1 vtop r1a1 vss sky130_fd_pr__res_high_po w=1 l=460 $ 150 kohm segment shared by r1a, r1b and r0
 xr1a2 r1a1 r1a2 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1a3 r1a2 r1a3 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1a4 r1a3 r1a4 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1a5 r1a4 r1a5 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a6 r1a5 r1a6 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a7 r1a6 r1a7 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a8 r1a7 r1a8 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a9 r1a8 r1a9 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a10 r1a9 r1a10 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a11 r1a10 r1a11 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a12 r1a11 r1a12 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1a13 r1a12 vo1 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1a6 r1a5 vo1 vss sky130_fd_pr__res_high_po w=1 l=460
 xm1 vtop vtop vo1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 0.3 ua, vgs near 0.55 v
 
 * ptat copy of m1, k = 1
@@ -47,14 +40,7 @@ xr1b2 r1b1 r1b2 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1b3 r1b2 r1b3 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1b4 r1b3 r1b4 vss sky130_fd_pr__res_high_po w=1 l=460
 xr1b5 r1b4 r1b5 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b6 r1b5 r1b6 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b7 r1b6 r1b7 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b8 r1b7 r1b8 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b9 r1b8 r1b9 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b10 r1b9 r1b10 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b11 r1b10 r1b11 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b12 r1b11 r1b12 vss sky130_fd_pr__res_high_po w=1 l=460
-xr1b13 r1b12 vo2 vss sky130_fd_pr__res_high_po w=1 l=460
+xr1b6 r1b5 vo2 vss sky130_fd_pr__res_high_po w=1 l=460
 xr01 vtop r01 vss sky130_fd_pr__res_high_po w=1 l=460 $ r0 = 2 segments for n vt ln(8) at 0.3 ua
 xr02 r01 g2 vss sky130_fd_pr__res_high_po w=1 l=460
 xm2a g2 g2 vo2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight units of m1
@@ -104,8 +90,8 @@ xklo14 klo13 vdd klo14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd
 xklo15 klo14 vdd klo15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xklo16 klo15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ready detector, trips near a third of iref
-xdhi nhi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 units of mpd2 against 0.88 ua
+* ready detector, trips near a quarter of iref at tt
+xdhi nhi vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 units of mpd2 against 0.88 ua, margin at ss_cold
 xkhi1 nhi vdd khi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 in series, 0.88 ua reference
 xkhi2 khi1 vdd khi2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkhi3 khi2 vdd khi3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -120,7 +106,10 @@ xsup1 su nlo sup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xsup2 sup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsun1 su nlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsun2 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu vx su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ some 20 ua, overrides the ota
+xsu1 vx su su1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 2 ua, a nudge the ota can override
+xsu2 su1 su su2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu3 su2 su su3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu4 su3 su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ready latch, set by nhi, cleared by low current or en low
 xrsp1 rst nlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
