@@ -26,7 +26,7 @@ cwire clk 0 10f
 
 .control
 save clk en xdut.vx xdut.vo1 vmeas#branch
-tran 1n 80u 0 2n
+tran 1n 60u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk) v(en) v(xdut.vx) v(xdut.vo1) i(vmeas)

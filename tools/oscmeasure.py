@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Clock figures from an ngspice wrdata table of the whole oscillator."""
+import argparse
+import math
+import os
+import sys
+
+FINAL_PERIODS = 10
+LEAST_PERIODS = 20
+SETTLE_BAND = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns[names[0]]) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return columns
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise MeasureError(f"no column {name} (have {', '.join(table)})")
+
+
+def crossings(time, values, level, rising):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def average(time, values, start, stop):
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+
+        def at(moment):
+            return values[index - 1] + (values[index] - values[index - 1]) * (moment - time[index - 1]) / span
+
+        total += 0.5 * (at(left) + at(right)) * (right - left)
+    return total / (stop - start)
+
+
+def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)"):
+    time = column(table, "time")
+    level = vdd / 2
+    enable_edges = crossings(time, column(table, enable), level, True)
+    if not enable_edges:
+        raise MeasureError("en never rises")
+    start = enable_edges[0]
+    clk = column(table, clock)
+    rises = [edge for edge in crossings(time, clk, level, True) if edge > start]
+    falls = [edge for edge in crossings(time, clk, level, False) if edge > start]
+    if len(rises) < LEAST_PERIODS + 1:
+        raise MeasureError(f"only {len(rises)} rising clock edges after en")
+
+    periods = [b - a for a, b in zip(rises, rises[1:])]
+    final = sum(periods[-FINAL_PERIODS:]) / FINAL_PERIODS
+    first_good = len(periods)
+    while first_good > 0 and abs(periods[first_good - 1] - final) <= SETTLE_BAND * final:
+        first_good -= 1
+    if first_good > len(periods) - FINAL_PERIODS:
+        raise MeasureError("the clock has not settled within the run")
+    settle = rises[first_good] - start
+
+    window = rises[-FINAL_PERIODS - 1:]
+    high = 0.0
+    for rise, stop in zip(window, window[1:]):
+        fall = next((edge for edge in falls if rise < edge < stop), None)
+        if fall is None:
+            raise MeasureError("a clock period without a falling edge")
+        high += fall - rise
+    duty = high / (window[-1] - window[0])
+
+    current = average(time, column(table, supply), window[0], window[-1])
+    frequency = 1e-6 / final
+    return {
+        "freq_mhz": frequency,
+        "untrimmed_error_pct": 100 * abs(frequency - 1.0),
+        "settle_us": settle * 1e6,
+        "duty_pct": 100 * duty,
+        "idd_ua": current * 1e6,
+        "period_ns": final * 1e9,
+        "rises": rises,
+        "start": start,
+    }
+
+
+def settle_time(table, name, figures, band):
+    """Final value of a probed node and its settling time, from means over each clock period."""
+    time, values = column(table, "time"), column(table, name)
+    rises = figures["rises"]
+    means = [average(time, values, a, b) for a, b in zip(rises, rises[1:])]
+    final = sum(means[-FINAL_PERIODS:]) / FINAL_PERIODS
+    first_good = len(means)
+    while first_good > 0 and abs(means[first_good - 1] - final) <= band:
+        first_good -= 1
+    return final, rises[first_good] - figures["start"]
+
+
+def worst_change(reference, others):
+    """Largest change from the reference, in percent, keeping its sign."""
+    if not others:
+        raise MeasureError("nothing to compare with the reference")
+    changes = [100 * (value - reference) / reference for value in others]
+    return max(changes, key=abs)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table", nargs="+")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--prefix", default="")
+    parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
+    args = parser.parse_args()
+    if args.vdd is None:
+        raise MeasureError("supply unknown: give --vdd or SIGNOFF_VDD")
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    for path in args.table:
+        table = read_table(os.path.join(directory, path))
+        figures = clock_figures(table, float(args.vdd))
+        for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns"):
+            print(f"{args.prefix}{name} = {figures[name]:.6g}")
+        if args.probe:
+            vx, vx_settle = settle_time(table, "v(xdut.vx)", figures, 0.002)
+            vth, vth_settle = settle_time(table, "v(xdut.vo1)", figures, 0.001)
+            print(f"vx_v = {vx:.6g}")
+            print(f"vx_settle_us = {vx_settle * 1e6:.6g}")
+            print(f"vth_v = {vth:.6g}")
+            print(f"vth_settle_us = {vth_settle * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"oscmeasure: {error}", file=sys.stderr)
+        sys.exit(1)
