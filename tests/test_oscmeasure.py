@@ -1,0 +1,112 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import oscmeasure  # noqa: E402
+
+VDD = 1.8
+EDGE = 1e-9
+
+
+def clock_table(periods, duty, base_current=20e-6, high_current=10e-6, enable_at=2e-6, first_rise=2.5e-6):
+    """A trapezoid clock with the given periods, en rising before it."""
+    points = [(0.0, 0.0, 0.0), (enable_at - EDGE, 0.0, 0.0), (enable_at + EDGE, 0.0, VDD)]
+    rise = first_rise
+    for period in periods:
+        fall = rise + duty * period
+        points += [(rise - EDGE, 0.0, VDD), (rise + EDGE, VDD, VDD),
+                   (fall - EDGE, VDD, VDD), (fall + EDGE, 0.0, VDD)]
+        rise += period
+    points.append((rise - EDGE, 0.0, VDD))
+    points.append((rise + EDGE, VDD, VDD))
+    table = {"time": [], "v(clk)": [], "v(en)": [], "i(vmeas)": []}
+    for moment, clk, enable in points:
+        table["time"].append(moment)
+        table["v(clk)"].append(clk)
+        table["v(en)"].append(enable)
+        table["i(vmeas)"].append(base_current + high_current * clk / VDD)
+    return table
+
+
+def write(table, path):
+    names = list(table)
+    rows = zip(*(table[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(repr(v) for v in row) for row in rows) + "\n")
+
+
+def test_known_clock():
+    figures = oscmeasure.clock_figures(clock_table([1.2e-6] * 3 + [1.0e-6] * 30, 0.4), VDD)
+    assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["untrimmed_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(4.1, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx(24.0, abs=0.01)
+
+
+def test_slow_clock_error_and_sign():
+    figures = oscmeasure.clock_figures(clock_table([1.25e-6] * 30, 0.6), VDD)
+    assert figures["freq_mhz"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["untrimmed_error_pct"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["duty_pct"] == pytest.approx(60.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_probe_settles_on_period_means():
+    table = clock_table([1.0e-6] * 30, 0.5)
+    table["v(probe)"] = [0.5 if moment < 10e-6 else 0.4 for moment in table["time"]]
+    figures = oscmeasure.clock_figures(table, VDD)
+    final, settle = oscmeasure.settle_time(table, "v(probe)", figures, 0.001)
+    assert final == pytest.approx(0.4, abs=1e-6)
+    assert settle == pytest.approx(8.5e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("others, expected", [
+    ([1.01, 0.98], -2.0),
+    ([0.98, 1.01], -2.0),
+    ([1.03, 0.98], 3.0),
+    ([0.98, 1.03], 3.0),
+])
+def test_worst_change_keeps_sign_in_either_order(others, expected):
+    assert oscmeasure.worst_change(1.0, others) == pytest.approx(expected)
+
+
+def test_worst_change_needs_values():
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.worst_change(1.0, [])
+
+
+def test_unsettled_clock_fails():
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.clock_figures(clock_table([1.0e-6 + 0.02e-6 * k for k in range(30)], 0.5), VDD)
+
+
+def test_too_few_edges_fails():
+    table = oscmeasure.read_table(CASES / "osc_few_edges.txt")
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.clock_figures(table, VDD)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.read_table(CASES / "osc_garbled.txt")
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "none.txt"),
+                             "--vdd", "1.8"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    write(clock_table([1.0e-6] * 30, 0.5), tmp_path / "osc.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "osc.txt"),
+                             "--vdd", "1.8"], capture_output=True, text=True, check=True)
+    assert "freq_mhz = 1\n" in result.stdout
+    assert "duty_pct = 50\n" in result.stdout

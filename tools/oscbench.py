@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Command benches that run the whole oscillator at chosen trim codes: trim, drift and supply."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import oscmeasure
+from oscmeasure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+NOMINAL_CODE = 52
+TARGET_MHZ = 1.0
+CODES = 128
+STOP = "40u"
+EXTRA_RUNS = 3
+TABLE_LINE = re.compile(r"^rout1_code(\d+)_kohm\s*=\s*(\S+)\s*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def bits(code):
+    return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(7))
+
+
+def simulate(name, lines, directory):
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    return text
+
+
+def header_lines(title):
+    return [title,
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {ROOT / 'cells' / 'spreadtrim.spice'}"]
+
+
+def rout_table(directory):
+    """ROUT1 in kohm for every code, from a dc run of routpair."""
+    body = (ROOT / "benches" / "routpair_table.sp").read_text().splitlines()[1:]
+    text = simulate("routpair_table", header_lines("routpair table") + body, directory)
+    table = {}
+    for line in text.splitlines():
+        match = TABLE_LINE.match(line.strip())
+        if match:
+            table[int(match.group(1))] = float(match.group(2))
+    if sorted(table) != list(range(CODES)):
+        raise MeasureError(f"routpair table holds {len(table)} of {CODES} codes")
+    return table
+
+
+def oscillator(name, points, code, directory):
+    """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
+    lines = header_lines(f"{name} at code {code}")
+    lines += [f".param supply={points[0][0]}", f".param {bits(code)}",
+              f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control",
+              "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch"]
+    for index, (supply, temperature) in enumerate(points):
+        lines += [f"alterparam supply={supply}", "reset", f"option temp={temperature}",
+                  f"tran 1n {STOP} 0 3n", f"wrdata {name}_{index}.txt v(clk) v(en) i(vmeas)", "destroy all"]
+    lines += [".endc", ".end"]
+    simulate(name, lines, directory)
+    frequencies = []
+    for index, (supply, temperature) in enumerate(points):
+        table = oscmeasure.read_table(directory / f"{name}_{index}.txt")
+        frequencies.append(oscmeasure.clock_figures(table, supply)["freq_mhz"])
+    return frequencies
+
+
+def predicted(frequency, table, reference, code):
+    """Frequency at another code, taking the period to scale with ROUT."""
+    return frequency * table[reference] / table[code]
+
+
+def nearest_code(frequency, table, reference=NOMINAL_CODE):
+    return min(range(CODES), key=lambda code: abs(predicted(frequency, table, reference, code) - TARGET_MHZ))
+
+
+def bracket(frequency, table, reference=NOMINAL_CODE):
+    """The two neighbouring codes whose predicted frequencies lie either side of the target."""
+    for code in range(CODES - 1):
+        if predicted(frequency, table, reference, code + 1) <= TARGET_MHZ <= predicted(frequency, table, reference, code):
+            return code, code + 1
+    return (0, 1) if frequency * table[reference] / table[0] < TARGET_MHZ else (CODES - 2, CODES - 1)
+
+
+def error_pct(frequency):
+    return 100 * (frequency - TARGET_MHZ) / TARGET_MHZ
+
+
+def trim(directory, supply, temperature):
+    table = rout_table(directory)
+    point = [(supply, temperature)]
+    nominal = oscillator("nominal", point, NOMINAL_CODE, directory)[0]
+    low, high = bracket(nominal, table)
+    measured = {NOMINAL_CODE: nominal}
+    for code in (low, high):
+        if code not in measured:
+            measured[code] = oscillator(f"code{code}", point, code, directory)[0]
+
+    # the prediction can miss by a code, so step on until the pair brackets the target
+    for _ in range(EXTRA_RUNS):
+        if measured[low] >= TARGET_MHZ >= measured[high]:
+            break
+        if measured[high] > TARGET_MHZ and high < CODES - 1:
+            low, high = high, high + 1
+        elif measured[low] < TARGET_MHZ and low > 0:
+            low, high = low - 1, low
+        else:
+            break
+        for code in (low, high):
+            if code not in measured:
+                measured[code] = oscillator(f"code{code}", point, code, directory)[0]
+
+    best = min((low, high), key=lambda code: abs(error_pct(measured[code])))
+    print(f"nominal_freq_mhz = {nominal:.6g}")
+    print(f"code_low = {low}")
+    print(f"code_low_freq_mhz = {measured[low]:.6g}")
+    print(f"code_high = {high}")
+    print(f"code_high_freq_mhz = {measured[high]:.6g}")
+    print(f"best_code = {best}")
+    print(f"best_error_pct = {abs(error_pct(measured[best])):.6g}")
+    print(f"bracketed = {int(measured[low] >= TARGET_MHZ >= measured[high])}")
+    print(f"transients = {len(measured)}")
+
+
+def calibrated_code(directory, temperature_at_trim=27, supply_at_trim=1.8):
+    """The code nearest 1 MHz at 1.8 V and 27 C for this process corner, from the nominal run and ROUT."""
+    table = rout_table(directory)
+    nominal = oscillator("calibration", [(supply_at_trim, temperature_at_trim)], NOMINAL_CODE, directory)[0]
+    code = nearest_code(nominal, table)
+    print(f"calibration_freq_mhz = {nominal:.6g}")
+    print(f"code = {code}")
+    return code
+
+
+def drift(directory, supply):
+    code = calibrated_code(directory)
+    cold, room, hot = oscillator("drift", [(supply, -40), (supply, 27), (supply, 125)], code, directory)
+    print(f"freq_cold_mhz = {cold:.6g}")
+    print(f"freq_room_mhz = {room:.6g}")
+    print(f"freq_hot_mhz = {hot:.6g}")
+    print(f"change_cold_pct = {100 * (cold - room) / room:.6g}")
+    print(f"change_hot_pct = {100 * (hot - room) / room:.6g}")
+    print(f"drift_pct = {abs(oscmeasure.worst_change(room, [cold, hot])):.6g}")
+
+
+def supply_bench(directory, temperature):
+    code = calibrated_code(directory)
+    low, mid, high = oscillator("supply", [(1.6, temperature), (1.8, temperature), (1.98, temperature)],
+                                code, directory)
+    print(f"freq_1v6_mhz = {low:.6g}")
+    print(f"freq_1v8_mhz = {mid:.6g}")
+    print(f"freq_1v98_mhz = {high:.6g}")
+    print(f"change_low_pct = {100 * (low - mid) / mid:.6g}")
+    print(f"change_high_pct = {100 * (high - mid) / mid:.6g}")
+    print(f"change_pct = {abs(oscmeasure.worst_change(mid, [low, high])):.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["trim", "drift", "supply"])
+    args = parser.parse_args()
+    directory = Path(environment("SIGNOFF_DIR"))
+    supply = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    if args.bench == "trim":
+        trim(directory, supply, temperature)
+    elif args.bench == "drift":
+        drift(directory, supply)
+    else:
+        supply_bench(directory, temperature)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"oscbench: {error}", file=sys.stderr)
+        sys.exit(1)
