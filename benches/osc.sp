@@ -2,7 +2,7 @@ osc: whole oscillator from enable at the nominal code
 .include cells/spreadtrim.spice
 
 * nominal code 52
-.param supply={vdd}
+.param supply={vdd} en_off=1
 .param bit0=0 bit1=0 bit2=1 bit3=0 bit4=1 bit5=1 bit6=0
 .include benches/oscillator.inc
 

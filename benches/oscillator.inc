@@ -1,10 +1,10 @@
-* whole oscillator as the benches drive it; needs .param supply and bit0 to bit6
+* whole oscillator as the benches drive it; needs .param supply, en_off and bit0 to bit6
 
 vsupply vdd 0 {supply}
 vmeas vdd vdd_dut 0
 
-* en from a 10 kohm driver with a 2 ns edge
-ven en_src 0 pwl(0 0 2u 0 2.002u {supply})
+* en from a 10 kohm driver with 2 ns edges, high from 2 us to en_off
+ven en_src 0 pwl(0 0 2u 0 2.002u {supply} {en_off} {supply} {en_off + 2n} 0)
 ren en_src en 10k
 
 vt0 trim0 0 {bit0 * supply}

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import sys
 from pathlib import Path
 
 UNITS = 300
@@ -79,8 +80,13 @@ def main():
         "",
         ".ends routpair",
     ]
+    text = "\n".join(lines) + "\n"
     out = Path(__file__).resolve().parent / "routpair.spice"
-    out.write_text("\n".join(lines) + "\n")
+    if "--check" in sys.argv[1:]:
+        if out.read_text() != text:
+            sys.exit(f"{out} differs from what {Path(__file__).name} writes; rerun it")
+        return
+    out.write_text(text)
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ def rout_table(directory):
 def oscillator(name, points, code, directory):
     """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
     lines = header_lines(f"{name} at code {code}")
-    lines += [f".param supply={points[0][0]}", f".param {bits(code)}",
+    lines += [f".param supply={points[0][0]} en_off=1", f".param {bits(code)}",
               f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control",
               "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch"]
     for index, (supply, temperature) in enumerate(points):

@@ -1,0 +1,36 @@
+CONFIG := signoff/spreadtrim.toml
+PYTHON ?= python3
+SIM := signoff sim $(CONFIG)
+
+.PHONY: sim test netlists check-netlists lock routpair-dc disable ota-block comparator-block all-corners
+
+# whole oscillator at typical, nominal code
+sim:
+	$(SIM) osc --corner tt --samples 0 | grep -E '^osc|freq_mhz|idd_ua'
+
+# what CI runs before signoff
+test: check-netlists
+	$(PYTHON) -m pytest -q tests
+
+netlists:
+	$(PYTHON) cells/gen_routpair.py
+
+check-netlists:
+	$(PYTHON) cells/gen_routpair.py --check
+
+# copy of the locked limits; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# recorded block runs, written to doc/records by tools/record.sh
+routpair-dc:
+	tools/record.sh routpair_dc tt ss_cold ff_hot
+
+disable:
+	tools/record.sh disable tt
+
+ota-block:
+	tools/record.sh ota_block tt ss_cold ff_hot
+
+comparator-block:
+	tools/record.sh comparator_block tt ss_cold ff_hot
