@@ -110,3 +110,17 @@ def test_command_prints_figures(tmp_path):
                              "--vdd", "1.8"], capture_output=True, text=True, check=True)
     assert "freq_mhz = 1\n" in result.stdout
     assert "duty_pct = 50\n" in result.stdout
+
+
+def test_ramp_figures():
+    table = clock_table([2.0e-6] * 5 + [1.0e-6] * 12, 0.5, first_rise=500e-6)
+    figures = oscmeasure.ramp_figures(table, VDD)
+    assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["first_edge_us"] == pytest.approx(500.0, abs=1e-6)
+    assert figures["edges"] == 18
+
+
+def test_ramp_without_clock_fails():
+    table = clock_table([1.0e-6] * 3, 0.5)
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.ramp_figures(table, VDD)

@@ -118,6 +118,16 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
     }
 
 
+def ramp_figures(table, vdd, clock="v(clk)"):
+    """Clock after a supply ramp: when it began and its final frequency."""
+    time = column(table, "time")
+    rises = crossings(time, column(table, clock), vdd / 2, True)
+    if len(rises) < FINAL_PERIODS + 1:
+        raise MeasureError(f"only {len(rises)} rising clock edges")
+    final = (rises[-1] - rises[-FINAL_PERIODS - 1]) / FINAL_PERIODS
+    return {"freq_mhz": 1e-6 / final, "first_edge_us": rises[0] * 1e6, "edges": len(rises)}
+
+
 def settle_time(table, name, figures, band):
     """Final value of a probed node and its settling time, from means over each clock period."""
     time, values = column(table, "time"), column(table, name)
@@ -144,12 +154,18 @@ def main():
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--prefix", default="")
     parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
+    parser.add_argument("--ramp", action="store_true", help="supply ramp: first edge and final frequency only")
     args = parser.parse_args()
     if args.vdd is None:
         raise MeasureError("supply unknown: give --vdd or SIGNOFF_VDD")
     directory = os.environ.get("SIGNOFF_DIR", ".")
     for path in args.table:
         table = read_table(os.path.join(directory, path))
+        if args.ramp:
+            figures = ramp_figures(table, float(args.vdd))
+            for name in ("freq_mhz", "first_edge_us", "edges"):
+                print(f"{args.prefix}{name} = {figures[name]:.6g}")
+            continue
         figures = clock_figures(table, float(args.vdd))
         for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns"):
             print(f"{args.prefix}{name} = {figures[name]:.6g}")

@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+its fix. Figures are from the schematic, from the runs named in each entry.
+
+Core limit cycle on a slow supply ramp
+--------------------------------------
+
+The corestart bench at ss_cold, with en tied to a 1 ms supply ramp, ended with
+vo1 at 0.77 V against 0.51 V from an enable start, and ready low. The core was
+not in a second stable state but in a limit cycle of about 36 us. The start-up
+device pulled vx towards 0 V with some 20 uA, far more than the OTA can return.
+Each kick drove the core current well past nominal, the OTA pulled vx back, and
+the current fell below a tenth of nominal, where the OTA's tail current (taken
+from vbp) had collapsed to its floor, so the OTA could no longer pull vx down
+in time and the start-up kicked again.
+
+The start-up pull-down is now four nfet_01v8 w=0.42 l=8 in series, about
+2 uA, which only nudges vx and which the OTA overrides. corestart then gives
+the same threshold after the ramp as after an enable start at all three
+corners (corestart, tt, ss_cold and ff_hot).
+
+Ready detector on the edge at ss_cold
+-------------------------------------
+
+At ss_cold the ready detector's node sat at 0.86 V with the core at its
+operating point, just above the inverter's threshold, because the PTAT current
+is lowest there while the leakage stack that it is compared with falls less.
+The detector device was widened from 8 to 12 units of MPD2.
+
+First frequency far from 1 MHz
+------------------------------
+
+With R1 cut to 0.9 MOhm (see the second review, case 3) the threshold rose to
+0.52 V, and the first whole-oscillator run gave 0.864 MHz with 2 pF. C1 and C2
+were scaled down to set 1 MHz at code 52 at tt.
+
+Time step of the oscillator benches
+-----------------------------------
+
+With a 10 ns maximum step the period read 965 ns, 0.7% short of the 972 ns
+that 2 ns gives; 5 ns read 971.0 ns and 3 ns 972.6 ns. Every whole-oscillator
+run now uses a 3 ns maximum step, which costs about 75 s per 40 us at tt.
+
+Drift slope at tt
+-----------------
+
+The first drift run at tt (code 52) gave -2.34% at -40 C and +0.81% at 125 C:
+the frequency rose with temperature, so the PTAT share of the charge current
+was too large. The PTAT copy into ich was cut from three to two and a half
+units of MPD1, and C1 and C2 were rescaled to keep 1 MHz. The remaining bow is
+about 1% from 27 C at both ends.
+
+Block first cuts
+----------------
+
+- OTA: holding the second-stage gate at its working level while en is low left
+  the Miller capacitor about 1 V from its working voltage, because vx is at vdd
+  then, so it still slewed at start. The gate is now held at the pass device's
+  VSG plus the second stage's VGS, taken from a replica stack fed by the floor
+  resistor string, which puts the capacitor within 16 mV (tt) of its working
+  voltage (ota_block).
+- Comparator: cross-coupled load devices as large as the diodes left the first
+  stage at the edge of latching, and a single-ended second stage added a built-in
+  offset; the delay was 31 ns. The cross-coupled devices are now 0.6 of the
+  diodes and the second stage is a mirror with a replica, for 9.3 ns at tt and
+  0.2 mV of hysteresis (comparator_block).
+- routpair: at ff_hot the open switches, up to 88 um wide, leaked enough at
+  125 C to add 0.077 LSB to the step from code 63 to 64. Every switch is now made
+  of the same finger (nfet_01v8 w=3 l=0.18), with 32, 32, 16, 8, 4, 2 and 1
+  fingers from bit 0 to bit 6, so that each carry cancels to first order; the
+  worst step error is 0.020 LSB (routpair_dc, ss_cold).

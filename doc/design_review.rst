@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before anything was simulated. The
+table keeps each finding that held, its severity, what was done about it, and
+the bench, test or run that covers it. R1 to R13 are from the first review,
+S1 to S4 from the second. "Not run yet" means that no bench or run covers the
+finding so far; those items are also in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Core held in a second state with vtop at the supply after a slow ramp
+     - High
+     - M1 diode connected to vtop; PTAT copies from separate devices M1C and
+       M2C with lvt cascodes
+     - corestart at every corner: 1 ms ramp with en high against an enable
+       start, and vx forced to 0 V for 2 us after the start
+   * - R2
+     - Miller capacitor slews too slowly at start
+     - High
+     - Second-stage gate held while en is low so that the capacitor sits at its
+       working voltage, and an OTA bias floor
+     - osc.settle_us at every corner, with vx and vo1 probed (osc prints
+       vx_settle_us and vth_settle_us); ota_block prints the held and running
+       capacitor voltages. The loop runs at 1.3 MHz unity gain, above the
+       planned 100 to 300 kHz, so the low-bandwidth case is not run yet
+   * - R3
+     - pfet_01v8 input pairs out of common-mode range at ss, -40 C
+     - High
+     - pfet_01v8_lvt input pairs in the OTA and the comparators
+     - ota_block and comparator_block at ss_cold with inputs at 0.40 and
+       0.58 V (make ota-block, make comparator-block); osc at ss_cold. The ss,
+       -40 C crossing with its trimmed code is not run yet
+   * - R4
+     - Drift budget did not close; compensation rule misstated
+     - High
+     - KP fitted on the drift bench for ICH/IBR, see S3
+     - drift row at every corner. The block bench printing the temperature
+       coefficients of VTH and ICH is not built yet
+   * - R5
+     - Trim switches and resistor heads not budgeted
+     - Medium
+     - Identical 2 kOhm units, switches from one finger size scaled with the
+       group
+     - make routpair-dc (recorded in doc/records/routpair_dc.txt): every step
+       from code 0 to 9, 63 to 64 and 118 to 127, both ends, switch share and
+       the leakage of group 64, at tt, ss_cold and ff_hot; trim row. The
+       temperature sweep at codes 4, 51 and 122 is not in a bench yet
+   * - R6
+     - Engine's nearest-code choice used a wrong step
+     - Medium
+     - Both bracketing counts kept
+     - Not built yet (calibration engine)
+   * - R7
+     - Engine counted before the clock settled; stopped clock gave no error
+     - Medium
+     - 2048-cycle wait, error on counts below 512 or above 2047
+     - Not built yet (calibration engine)
+   * - R8
+     - M1's VDS followed the supply
+     - Medium
+     - M1 diode connected, copies cascoded
+     - supply row at every corner. The refcore supply sweep printing I(MPD1)
+       and VTH/ICH is not built yet
+   * - R9
+     - Steering switch set V(ich) near its own VSG
+     - Medium
+     - Steering pair is pfet_01v8_lvt in its own n-well tied to ich
+     - supply row. The ss_cold operating points printing V(ich) and the
+       copies' saturation margin are not run yet
+   * - R10
+     - CI time had no margin
+     - Medium
+     - Trim reads ROUT from a DC table and simulates the nominal code and the
+       bracketing pair; corestart holds the core and OTA alone; the fault aims
+       at the loop bench
+     - signoff's per-bench times, kept in the README
+   * - R11
+     - Untrimmed spread out of reach at the kit's corners
+     - None possible
+     - The RC product of res_high_po and cap_mim_m3_1 spans more than 20%
+       either side
+     - spread row, 10 samples at each corner; listed in signoff/pending
+   * - R12
+     - R0's place and the loop's sign not stated
+     - Low
+     - R0 from vtop to M2's drain and gate; OTA non-inverting from vo1 to vx
+     - loop bench (loop_sign and phase margin); refcore_dc prints IPTAT and
+       the slope factor n that it implies through n VT ln(8)/R0
+   * - R13
+     - Disable in the high phase cuts the last pulse short
+     - Low
+     - None in the circuit; the datasheet will say that the last pulse can be
+       short
+     - make disable (recorded in doc/records/disable.txt)
+   * - S1
+     - Drift and supply signed off on schematics, not on the extracted core
+     - High
+     - Kind analog configurations for the drawn cells, with DRC, LVS and the
+       extracted netlists in the drift and supply benches
+     - Not built yet (layout); listed in signoff/pending
+   * - S2
+     - Drift and supply benches ran the nominal code, not the calibrated one
+     - Medium
+     - drift and supply take the code nearest 1 MHz at 1.8 V and 27 C for
+       their process corner from a nominal run and the routpair DC table, and
+       hold it through the run
+     - drift and supply rows at every corner (each prints the code it used)
+   * - S3
+     - Drift budget ignored the curvature of the PTAT share; IBR rising
+     - Medium
+     - R1 cut to 0.9 MOhm so that ICTAT is at least (1 + K) IPTAT with K = 1,
+       and KP refitted
+     - refcore_dc prints ICTAT and IPTAT; drift row at every corner
+   * - S4
+     - Ready latch undefined when en rises with the supply
+     - High
+     - Ready is cleared whenever the start-up detector sees low current; set
+       and reset together discharge both capacitors
+     - rampstart: whole oscillator with en tied to a 1 ms supply ramp
