@@ -12,7 +12,7 @@ xota vdd 0 en vbp vo1 vo2 vx ota
 xrout vdd 0 vo1 vo2 0 0 vdd 0 vdd vdd 0 routpair
 
 * c1 charges from 1 us, c2 held empty
-xtiming ich 0 phi phib vc1 vc2 timing
+xtiming ich 0 phi phib phib phi vc1 vc2 timing
 vphi phi 0 {vdd}
 vphib phib 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 
