@@ -2,7 +2,7 @@ CONFIG := signoff/spreadtrim.toml
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test netlists check-netlists lock routpair-dc disable ota-block comparator-block all-corners
+.PHONY: sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block
 
 # whole oscillator at typical, nominal code
 sim:
@@ -25,6 +25,9 @@ lock:
 # recorded block runs, written to doc/records by tools/record.sh
 routpair-dc:
 	tools/record.sh routpair_dc tt ss_cold ff_hot
+
+refcore-dc:
+	tools/record.sh refcore_dc tt ss_cold ff_hot
 
 disable:
 	tools/record.sh disable tt

@@ -21,7 +21,7 @@ cwire clk 0 10f
 
 .control
 save clk en vmeas#branch xdut.vo1 xdut.ready
-tran 1n 1.05m 0 50n
+tran 1n 1.05m 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata rampstart.txt v(clk) v(en) v(xdut.vo1) v(xdut.ready) i(vmeas)

@@ -52,6 +52,25 @@ was too large. The PTAT copy into ich was cut from three to two and a half
 units of MPD1, and C1 and C2 were rescaled to keep 1 MHz. The remaining bow is
 about 1% from 27 C at both ends.
 
+Runt clock pulse at -40 C
+-------------------------
+
+The first whole signoff run failed drift at tt and one spread sample at tt
+with "the clock has not settled": at -40 C one period of 38 read 120 ns. With
+more nodes saved, the crossing of vc2 had started to flip the latch (Q 0.96 V,
+Qb 0.77 V), the half-risen phi had already turned the discharge switch of C2
+partly on, vc2 fell 0.1 V in about a nanosecond, and the comparator released
+set before the latch had flipped. The latch fell back and flipped properly
+115 ns later, when C2 crossed again. Steering and discharge shared one gate
+signal, so the discharge could remove the comparator's input while the latch
+was still deciding.
+
+The latch now drives the discharge switches from their own signals (dis1 and
+dis2), each the AND of its phase and the same phase delayed some 3 ns, so a
+discharge switch turns on late and turns off at once. The steering pair still
+switches with the phase, so the period does not include the delay. timing and
+latch gained the ports dis1 and dis2.
+
 Block first cuts
 ----------------
 
