@@ -93,14 +93,17 @@ finding so far; those items are also in signoff/pending.
      - R0's place and the loop's sign not stated
      - Low
      - R0 from vtop to M2's drain and gate; OTA non-inverting from vo1 to vx
-     - loop bench (loop_sign and phase margin); refcore_dc prints IPTAT and
-       the slope factor n that it implies through n VT ln(8)/R0
+     - loop bench (loop_sign and phase margin); make refcore-dc (recorded in
+       doc/records/refcore_dc.txt) prints IPTAT and the slope factor that it
+       implies through n VT ln(8)/R0: n = 1.45, 1.49 and 1.44 at tt, ss_cold
+       and ff_hot, where R0 at M2's source would give about 1
    * - R13
      - Disable in the high phase cuts the last pulse short
      - Low
      - None in the circuit; the datasheet will say that the last pulse can be
        short
-     - make disable (recorded in doc/records/disable.txt)
+     - make disable (recorded in doc/records/disable.txt): en falling 200 ns
+       into the high phase leaves a last pulse of 201 ns against 502 ns
    * - S1
      - Drift and supply signed off on schematics, not on the extracted core
      - High
@@ -119,10 +122,13 @@ finding so far; those items are also in signoff/pending.
      - Medium
      - R1 cut to 0.9 MOhm so that ICTAT is at least (1 + K) IPTAT with K = 1,
        and KP refitted
-     - refcore_dc prints ICTAT and IPTAT; drift row at every corner
+     - make refcore-dc: ICTAT 0.665 uA against 2 IPTAT 0.522 uA at tt;
+       drift row at every corner
    * - S4
      - Ready latch undefined when en rises with the supply
      - High
      - Ready is cleared whenever the start-up detector sees low current; set
        and reset together discharge both capacitors
-     - rampstart: whole oscillator with en tied to a 1 ms supply ramp
+     - power_up_ramp row (rampstart bench): whole oscillator with en tied to
+       a 1 ms supply ramp, at tt and ss_cold; ff_hot is outside CI for time
+       and listed in signoff/pending

@@ -53,14 +53,22 @@ def header_lines(title):
 def rout_table(directory):
     """ROUT1 in kohm for every code, from a dc run of routpair."""
     body = (ROOT / "benches" / "routpair_table.sp").read_text().splitlines()[1:]
-    text = simulate("routpair_table", header_lines("routpair table") + body, directory)
+    return parse_table(simulate("routpair_table", header_lines("routpair table") + body, directory))
+
+
+def parse_table(text):
     table = {}
     for line in text.splitlines():
         match = TABLE_LINE.match(line.strip())
         if match:
-            table[int(match.group(1))] = float(match.group(2))
+            try:
+                table[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unreadable line in the routpair table: {line.strip()}")
     if sorted(table) != list(range(CODES)):
         raise MeasureError(f"routpair table holds {len(table)} of {CODES} codes")
+    if any(value <= 0 for value in table.values()):
+        raise MeasureError("routpair table holds a resistance that is not positive")
     return table
 
 
@@ -103,6 +111,11 @@ def error_pct(frequency):
     return 100 * (frequency - TARGET_MHZ) / TARGET_MHZ
 
 
+def best_code(measured, low, high):
+    """The one of two codes whose measured frequency is nearer the target."""
+    return min((low, high), key=lambda code: abs(error_pct(measured[code])))
+
+
 def trim(directory, supply, temperature):
     table = rout_table(directory)
     point = [(supply, temperature)]
@@ -127,7 +140,7 @@ def trim(directory, supply, temperature):
             if code not in measured:
                 measured[code] = oscillator(f"code{code}", point, code, directory)[0]
 
-    best = min((low, high), key=lambda code: abs(error_pct(measured[code])))
+    best = best_code(measured, low, high)
     print(f"nominal_freq_mhz = {nominal:.6g}")
     print(f"code_low = {low}")
     print(f"code_low_freq_mhz = {measured[low]:.6g}")
