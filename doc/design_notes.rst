@@ -16,10 +16,30 @@ the current fell below a tenth of nominal, where the OTA's tail current (taken
 from vbp) had collapsed to its floor, so the OTA could no longer pull vx down
 in time and the start-up kicked again.
 
-The start-up pull-down is now four nfet_01v8 w=0.42 l=8 in series, about
-2 uA, which only nudges vx and which the OTA overrides. corestart then gives
-the same threshold after the ramp as after an enable start at all three
-corners (corestart, tt, ss_cold and ff_hot).
+The start-up pull-down was cut to about 2 uA (four nfet_01v8 w=0.42 l=8 in
+series), which the OTA can override. corestart then gave the same threshold
+after the ramp as after an enable start at all three corners (corestart, tt,
+ss_cold and ff_hot). The pull-down was later replaced by a replica clamp (next
+entry).
+
+Start-up overshoot and a sustained swing at ss_cold
+----------------------------------------------------
+
+The second whole signoff run lost three of the thirty spread samples. In
+ss_cold sample 4 the core never settled: vo1 swung between 0.14 and 0.84 V for
+the whole 60 us and the clock stopped at 25 us. The start-up pull-down, weak
+as it was, still took vx to 0.03 V, because the detector that releases it reads
+vbp, which carries the bias gates of the OTA and both comparators and follows
+the core current only slowly. vtop reached the supply, and from there the
+slew-limited OTA and each new start-up kick kept the loop swinging. Runs of this
+deck outside signoff must use signoff's .spiceinit (ngbehavior=hsa), or the
+trajectory differs.
+
+The start-up now joins vx to a replica of the pass device (four of its units,
+diode connected, drawing some 0.9 uA from an eight-device stack) instead of
+pulling it to ground, so the core starts near its working current and the OTA
+takes over from there. corestart's start-up peak of vo1 fell from 1.07 to
+0.79 V at tt and from 1.28 to 0.93 V at ff_hot, with none at ss_cold.
 
 Ready detector on the edge at ss_cold
 -------------------------------------
