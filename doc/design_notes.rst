@@ -36,10 +36,14 @@ deck outside signoff must use signoff's .spiceinit (ngbehavior=hsa), or the
 trajectory differs.
 
 The start-up now joins vx to a replica of the pass device (four of its units,
-diode connected, drawing some 0.9 uA from an eight-device stack) instead of
-pulling it to ground, so the core starts near its working current and the OTA
-takes over from there. corestart's start-up peak of vo1 fell from 1.07 to
-0.79 V at tt and from 1.28 to 0.93 V at ff_hot, with none at ss_cold.
+diode connected, fed from a stack of four nfet_01v8 w=0.42 l=8, about 2 uA)
+instead of pulling it to ground, so the core starts at about twice its working
+current and the OTA takes over from there. A first try fed the replica with
+half as much, for the working current itself; in ss_cold sample 8 that left
+the core at 40% of its current with the PTAT copy below the detector's
+threshold, so the clamp never let go and the clock never started. With twice
+the current all ten ss_cold samples settled, in 6 to 17 us (osc at ss_cold
+with 10 samples, signoff sim).
 
 Ready detector on the edge at ss_cold
 -------------------------------------
