@@ -95,6 +95,16 @@ discharge switch turns on late and turns off at once. The steering pair still
 switches with the phase, so the period does not include the delay. timing and
 latch gained the ports dis1 and dis2.
 
+Frequency spread with mismatch
+------------------------------
+
+The third whole signoff run met every transistor row at its corners except the
+spread row, whose 30 mismatch samples ranged from 1.6% to 42.9% error
+(ff_hot sample 10, 1.43 MHz). At ss_cold the samples gave a sigma of 5.6% in
+frequency and 7.4% in VTH. Current copies in weak inversion (the pass device's
+copy into ich and the PTAT copies) are the likely cause; this is not analysed
+yet and stays with the spread row in signoff/pending.
+
 Block first cuts
 ----------------
 

@@ -43,7 +43,49 @@ its real-number model and the layout are not built yet (see signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic: `signoff run signoff/spreadtrim.toml`
+on 2026-12-25 at commit 7c320e4, whose verdict was SIGNOFF OPEN (every failing
+item is in signoff/pending). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V,
+-40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low).
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.999 | | | met |
+| function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.999 | 0.766 | 1.317 | met |
+| spread, untrimmed error with 10 mismatch samples (%) | 20 | 1.6 to 42.9 over all 30 samples | | | unmet, pending |
+| trim_resolution, best code's error at 1.8 V, 27 C (%) | 0.3 | 0.050 (code 52) | 0.065 (code 2) | 0.045 (code 125) | met |
+| drift, -40 to 125 C, calibrated code (%) | 2 | 1.18 | 1.55 | 0.86 | met |
+| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.52 | 0.83 | 0.12 | met |
+| startup, settling after en (us) | 50 | 1.9 | 10.4 | 1.7 | met |
+| supply_current (uA) | 70, tt | 24.6 | | | met |
+| loop_phase_margin (deg) | 45 | 69.6 | 72.9 | 68.0 | met, loop sign +1 at all three |
+| core_startup, VTH after a 1 ms ramp and after a forced vx pulse (%) | 1 | 0.0000 | 0.0000 | 0.0000 | met |
+| duty (%), stretch | 47 to 53 | 50.0 | 50.0 | 50.0 | met |
+| jitter, estimate from .noise (%), stretch | 0.1 | 0.071 | 0.064 | 0.080 | met |
+| power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row | 0.7 to 1.4 | 1.014 | 0.771 | not in CI | met at tt and ss_cold |
+| model_agreement, calibration_error, calibration_time, engine rows | | | | | not built, pending |
+
+The untrimmed error at the nominal code is 0.10% at tt, -23.4% at ss_cold and
++31.7% at ff_hot; the trim covers both ends (codes 2 and 125). The jitter row is
+an estimate from .noise of the threshold and the slope of a real ramp, not a
+transient noise run.
+
+Bench times from the same run, taken from the times at which signoff wrote each
+run's files (tools/benchtimes.py); the whole run took 19.5 minutes on 8 cores.
+
+| Bench | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|
+| corestart | 3 | 43 | 125 |
+| drift | 3 | 373 | 876 |
+| jitter | 3 | 9 | 26 |
+| loop | 3 | 4 | 10 |
+| osc | 33 | 168 | 4188 |
+| rampstart | 2 | 373 | 630 |
+| supply | 3 | 257 | 750 |
+| trim | 3 | 262 | 593 |
+
+The planted fault (tests/faults/miller_to_ground.patch, the OTA's Miller
+capacitor returned to vss) was caught: the loop row fails with it.
 
 ## Tools and commands
 
