@@ -75,6 +75,12 @@ def test_garbled_table_fails():
         oscbench.parse_table(text + "\nrout1_code127_kohm = nan(x)")
 
 
+def test_nan_in_table_fails():
+    text = "\n".join(f"rout1_code{code}_kohm = {346 + 2 * code}" for code in range(127))
+    with pytest.raises(MeasureError):
+        oscbench.parse_table(text + "\nrout1_code127_kohm = nan")
+
+
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Command benches that run the whole oscillator at chosen trim codes: trim, drift and supply."""
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -67,8 +68,8 @@ def parse_table(text):
                 raise MeasureError(f"unreadable line in the routpair table: {line.strip()}")
     if sorted(table) != list(range(CODES)):
         raise MeasureError(f"routpair table holds {len(table)} of {CODES} codes")
-    if any(value <= 0 for value in table.values()):
-        raise MeasureError("routpair table holds a resistance that is not positive")
+    if not all(math.isfinite(value) and value > 0 for value in table.values()):
+        raise MeasureError("routpair table holds a resistance that is not a positive number")
     return table
 
 
