@@ -105,7 +105,7 @@ def bracket(frequency, table, reference=NOMINAL_CODE):
     for code in range(CODES - 1):
         if predicted(frequency, table, reference, code + 1) <= TARGET_MHZ <= predicted(frequency, table, reference, code):
             return code, code + 1
-    return (0, 1) if frequency * table[reference] / table[0] < TARGET_MHZ else (CODES - 2, CODES - 1)
+    return (0, 1) if predicted(frequency, table, reference, 0) < TARGET_MHZ else (CODES - 2, CODES - 1)
 
 
 def error_pct(frequency):
@@ -169,8 +169,8 @@ def drift(directory, supply):
     print(f"freq_cold_mhz = {cold:.6g}")
     print(f"freq_room_mhz = {room:.6g}")
     print(f"freq_hot_mhz = {hot:.6g}")
-    print(f"change_cold_pct = {100 * (cold - room) / room:.6g}")
-    print(f"change_hot_pct = {100 * (hot - room) / room:.6g}")
+    print(f"change_cold_pct = {oscmeasure.change_pct(room, cold):.6g}")
+    print(f"change_hot_pct = {oscmeasure.change_pct(room, hot):.6g}")
     print(f"drift_pct = {abs(oscmeasure.worst_change(room, [cold, hot])):.6g}")
 
 
@@ -181,8 +181,8 @@ def supply_bench(directory, temperature):
     print(f"freq_1v6_mhz = {low:.6g}")
     print(f"freq_1v8_mhz = {mid:.6g}")
     print(f"freq_1v98_mhz = {high:.6g}")
-    print(f"change_low_pct = {100 * (low - mid) / mid:.6g}")
-    print(f"change_high_pct = {100 * (high - mid) / mid:.6g}")
+    print(f"change_low_pct = {oscmeasure.change_pct(mid, low):.6g}")
+    print(f"change_high_pct = {oscmeasure.change_pct(mid, high):.6g}")
     print(f"change_pct = {abs(oscmeasure.worst_change(mid, [low, high])):.6g}")
 
 

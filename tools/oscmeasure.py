@@ -73,6 +73,14 @@ def average(time, values, start, stop):
     return total / (stop - start)
 
 
+def first_settled(values, final, band):
+    """Index of the first value from which every later one lies within band of final."""
+    first = len(values)
+    while first > 0 and abs(values[first - 1] - final) <= band:
+        first -= 1
+    return first
+
+
 def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)"):
     time = column(table, "time")
     level = vdd / 2
@@ -88,9 +96,7 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
 
     periods = [b - a for a, b in zip(rises, rises[1:])]
     final = sum(periods[-FINAL_PERIODS:]) / FINAL_PERIODS
-    first_good = len(periods)
-    while first_good > 0 and abs(periods[first_good - 1] - final) <= SETTLE_BAND * final:
-        first_good -= 1
+    first_good = first_settled(periods, final, SETTLE_BAND * final)
     if first_good > len(periods) - FINAL_PERIODS:
         raise MeasureError("the clock has not settled within the run")
     settle = rises[first_good] - start
@@ -134,17 +140,18 @@ def settle_time(table, name, figures, band):
     rises = figures["rises"]
     means = [average(time, values, a, b) for a, b in zip(rises, rises[1:])]
     final = sum(means[-FINAL_PERIODS:]) / FINAL_PERIODS
-    first_good = len(means)
-    while first_good > 0 and abs(means[first_good - 1] - final) <= band:
-        first_good -= 1
-    return final, rises[first_good] - figures["start"]
+    return final, rises[first_settled(means, final, band)] - figures["start"]
+
+
+def change_pct(reference, value):
+    return 100 * (value - reference) / reference
 
 
 def worst_change(reference, others):
     """Largest change from the reference, in percent, keeping its sign."""
     if not others:
         raise MeasureError("nothing to compare with the reference")
-    changes = [100 * (value - reference) / reference for value in others]
+    changes = [change_pct(reference, value) for value in others]
     return max(changes, key=abs)
 
 
