@@ -1,6 +1,7 @@
 CONFIG := signoff/spreadtrim.toml
-PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block
 
@@ -9,14 +10,19 @@ sim:
 	$(SIM) osc --corner tt --samples 0 | grep -E '^osc|freq_mhz|idd_ua'
 
 # what CI runs before signoff
-test: check-netlists
+test: check-netlists $(VENV)/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
+# pytest in a venv of its own, so a new machine with an empty HOME needs nothing installed by hand
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==9.0.2
+
 netlists:
-	$(PYTHON) cells/gen_routpair.py
+	python3 cells/gen_routpair.py
 
 check-netlists:
-	$(PYTHON) cells/gen_routpair.py --check
+	python3 cells/gen_routpair.py --check
 
 # copy of the locked limits; CI never runs this
 lock:
