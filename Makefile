@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block
+.PHONY: sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence
 
 # whole oscillator at typical, nominal code
 sim:
@@ -43,3 +43,6 @@ ota-block:
 
 comparator-block:
 	tools/record.sh comparator_block tt ss_cold ff_hot
+
+convergence:
+	tools/record.sh convergence tt

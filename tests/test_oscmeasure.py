@@ -34,6 +34,23 @@ def clock_table(periods, duty, base_current=20e-6, high_current=10e-6, enable_at
     return table
 
 
+def pulse_table(pulses, enable_at=2e-6, first_rise=2.5e-6, stop_after=0.0):
+    """A clock from a list of (high, low) times, en rising before it."""
+    table = {"time": [0.0, enable_at - EDGE, enable_at + EDGE], "v(clk)": [0.0, 0.0, 0.0],
+             "v(en)": [0.0, 0.0, VDD], "i(vmeas)": [20e-6] * 3}
+    moment = first_rise
+    for high, low in pulses:
+        for edge, before, after in ((moment, 0.0, VDD), (moment + high, VDD, 0.0)):
+            table["time"] += [edge - EDGE, edge + EDGE]
+            table["v(clk)"] += [before, after]
+        moment += high + low
+    table["time"].append(moment + stop_after)
+    table["v(clk)"].append(0.0)
+    table["v(en)"] = table["v(en)"] + [VDD] * (len(table["time"]) - 3)
+    table["i(vmeas)"] = [20e-6] * len(table["time"])
+    return table
+
+
 def write(table, path):
     names = list(table)
     rows = zip(*(table[name] for name in names))
@@ -113,14 +130,69 @@ def test_command_prints_figures(tmp_path):
 
 
 def test_ramp_figures():
-    table = clock_table([2.0e-6] * 5 + [1.0e-6] * 12, 0.5, first_rise=500e-6)
+    table = clock_table([2.0e-6] * 5 + [1.0e-6] * 22, 0.5, first_rise=500e-6)
     figures = oscmeasure.ramp_figures(table, VDD)
     assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-6)
     assert figures["first_edge_us"] == pytest.approx(500.0, abs=1e-6)
-    assert figures["edges"] == 18
+    assert figures["edges"] == 28
 
 
 def test_ramp_without_clock_fails():
     table = clock_table([1.0e-6] * 3, 0.5)
     with pytest.raises(oscmeasure.MeasureError):
         oscmeasure.ramp_figures(table, VDD)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.4, 0.6])
+def test_clean_clock_shortest_pulse(duty):
+    figures = oscmeasure.clock_figures(clock_table([1.0e-6] * 40, duty), VDD)
+    assert figures["min_pulse_pct"] == pytest.approx(100 * min(duty, 1 - duty), abs=0.01)
+
+
+@pytest.mark.parametrize("runt", [(30e-9, 470e-9), (470e-9, 30e-9)])
+@pytest.mark.parametrize("place", [5, 15])
+def test_runt_is_found_high_or_low(runt, place):
+    pulses = [(0.5e-6, 0.5e-6)] * 40
+    pulses[place:place + 1] = [runt, (0.5e-6, 0.5e-6)]
+    pulses[place + 1] = (0.5e-6 - runt[0] - runt[1] + 0.5e-6, 0.5e-6)
+    figures = oscmeasure.clock_figures(pulse_table(pulses), VDD)
+    assert figures["min_pulse_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_first_period_is_left_out_of_the_shortest_pulse():
+    pulses = [(0.1e-6, 0.5e-6)] + [(0.5e-6, 0.5e-6)] * 40
+    figures = oscmeasure.clock_figures(pulse_table(pulses), VDD)
+    assert figures["min_pulse_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_stopped_clock_fails():
+    table = pulse_table([(0.5e-6, 0.5e-6)] * 40, stop_after=20e-6)
+    with pytest.raises(oscmeasure.MeasureError, match="stopped"):
+        oscmeasure.clock_figures(table, VDD)
+
+
+def test_several_tables_are_named_by_file(tmp_path):
+    write(clock_table([1.0e-6] * 30, 0.5), tmp_path / "trap.txt")
+    write(clock_table([0.5e-6] * 60, 0.5), tmp_path / "gear.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "trap.txt"),
+                             str(tmp_path / "gear.txt"), "--vdd", "1.8"], capture_output=True, text=True, check=True)
+    assert "trap_freq_mhz = 1\n" in result.stdout
+    assert "gear_freq_mhz = 2\n" in result.stdout
+
+
+@pytest.mark.parametrize("frequency, needed, margin", [
+    (1.0, 52.0, 52.0),
+    (1.1, 74.5, 52.5),
+    (0.8, 7.0, 7.0),
+    (1.3, 119.5, 7.5),
+])
+def test_trim_margin_both_ends(frequency, needed, margin):
+    assert oscmeasure.trim_margin(frequency, 52) == pytest.approx((needed, margin))
+
+
+def test_command_prints_trim_margin(tmp_path):
+    write(clock_table([1.0e-6 / 1.1] * 40, 0.5), tmp_path / "osc.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "osc.txt"),
+                             "--vdd", "1.8", "--code", "52"], capture_output=True, text=True, check=True)
+    assert "needed_code = 74.5\n" in result.stdout
+    assert "trim_margin_codes = 52.5\n" in result.stdout

@@ -5,8 +5,12 @@ import math
 import os
 import sys
 
-FINAL_PERIODS = 10
-LEAST_PERIODS = 20
+FINAL_PERIODS = 20
+LEAST_PERIODS = 25
+STOPPED_PERIODS = 2
+TARGET_MHZ = 1.0
+FIXED_UNITS = 173
+TRIM_CODES = 128
 SETTLE_BAND = 0.01
 
 
@@ -81,6 +85,12 @@ def first_settled(values, final, band):
     return first
 
 
+def shortest_pulse(rises, falls):
+    """Shortest high or low time from the second rising edge to the last edge."""
+    edges = sorted(rises[1:] + [edge for edge in falls if edge > rises[1]])
+    return min(b - a for a, b in zip(edges, edges[1:]))
+
+
 def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)"):
     time = column(table, "time")
     level = vdd / 2
@@ -96,6 +106,8 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
 
     periods = [b - a for a, b in zip(rises, rises[1:])]
     final = sum(periods[-FINAL_PERIODS:]) / FINAL_PERIODS
+    if time[-1] - rises[-1] > STOPPED_PERIODS * final:
+        raise MeasureError(f"the clock stopped at {rises[-1] * 1e6:.3g} us")
     first_good = first_settled(periods, final, SETTLE_BAND * final)
     if first_good > len(periods) - FINAL_PERIODS:
         raise MeasureError("the clock has not settled within the run")
@@ -110,18 +122,27 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
         high += fall - rise
     duty = high / (window[-1] - window[0])
 
+    pulse = shortest_pulse(rises, falls)
+
     current = average(time, column(table, supply), window[0], window[-1])
     frequency = 1e-6 / final
     return {
         "freq_mhz": frequency,
-        "untrimmed_error_pct": 100 * abs(frequency - 1.0),
+        "untrimmed_error_pct": 100 * abs(frequency - TARGET_MHZ),
         "settle_us": settle * 1e6,
         "duty_pct": 100 * duty,
         "idd_ua": current * 1e6,
         "period_ns": final * 1e9,
+        "min_pulse_pct": 100 * pulse / final,
         "rises": rises,
         "start": start,
     }
+
+
+def trim_margin(frequency, code):
+    """Code that would bring the clock to 1 MHz, taking the period to scale with the units in ROUT."""
+    needed = (FIXED_UNITS + code) * frequency / TARGET_MHZ - FIXED_UNITS
+    return needed, min(needed, TRIM_CODES - 1 - needed)
 
 
 def ramp_figures(table, vdd, clock="v(clk)"):
@@ -162,20 +183,30 @@ def main():
     parser.add_argument("--prefix", default="")
     parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
     parser.add_argument("--ramp", action="store_true", help="supply ramp: first edge and final frequency only")
+    parser.add_argument("--code", type=int, help="the run's trim code: also print the code needed for 1 MHz")
     args = parser.parse_args()
     if args.vdd is None:
         raise MeasureError("supply unknown: give --vdd or SIGNOFF_VDD")
     directory = os.environ.get("SIGNOFF_DIR", ".")
     for path in args.table:
         table = read_table(os.path.join(directory, path))
+        prefix = args.prefix
+        if len(args.table) > 1:
+            prefix += os.path.splitext(os.path.basename(path))[0] + "_"
+
         if args.ramp:
             figures = ramp_figures(table, float(args.vdd))
             for name in ("freq_mhz", "first_edge_us", "edges"):
-                print(f"{args.prefix}{name} = {figures[name]:.6g}")
+                print(f"{prefix}{name} = {figures[name]:.6g}")
             continue
         figures = clock_figures(table, float(args.vdd))
-        for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns"):
-            print(f"{args.prefix}{name} = {figures[name]:.6g}")
+        for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns",
+                     "min_pulse_pct"):
+            print(f"{prefix}{name} = {figures[name]:.6g}")
+        if args.code is not None:
+            needed, margin = trim_margin(figures["freq_mhz"], args.code)
+            print(f"{prefix}needed_code = {needed:.4g}")
+            print(f"{prefix}trim_margin_codes = {margin:.4g}")
         if args.probe:
             vx, vx_settle = settle_time(table, "v(xdut.vx)", figures, 0.002)
             vth, vth_settle = settle_time(table, "v(xdut.vo1)", figures, 0.001)
