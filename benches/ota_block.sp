@@ -40,11 +40,15 @@ set ugf_hz = 1e12
 set pm_deg = 1e3
 set offset_mv = 0
 
-foreach cm 0.40 0.58
+foreach cm 0.40 0.58 0.62
   if $cm < 0.5
     set tag = cm040
   else
-    set tag = cm058
+    if $cm < 0.6
+      set tag = cm058
+    else
+      set tag = cm062
+    end
   end
   alter vinp dc = $cm
 

@@ -24,22 +24,22 @@ xm2a mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd
 xm2b mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ matches xm1b
 
 * mirror load
-xm3 mirror mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so its gm and offset share stay low
-xm4 gate2 mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm3
+xm3 mirror mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so its gm and offset share stay low
+xm4 gate2 mirror foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm3
 
 * second stage
-xm6a out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit, same density
-xm6b out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
-xm6c out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
-xm6d out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm3 unit
+xm6a out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xm3 unit, same density
+xm6b out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xm3 unit
+xm6c out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xm3 unit
+xm6d out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xm3 unit
 
 * the mirror and the second stage share one enable switch, so with en low no path
 * runs from the held gate2 or from out to vss, through xm6 or through the input pair
 xm8 foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 1 mv at 3.6 ua
 
 * miller compensation
-xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=200 $ a little above 1/gm of xm6
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf, set with the loop
+xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=160 $ a little above 1/gm of xm6
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pf, set with the loop and the start-up
 
 * bias floor
 xm9 floor floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
@@ -61,7 +61,7 @@ xm13 feed en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * level. the miller capacitor then already holds its working voltage and does not
 * slew when the core releases vx. xr1 and xr2 feed the replica stack.
 xm14 knee knee hold hold sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mldo unit in its own well
-xm15 knee knee rest vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ xm6 length, width set on cc_error
+xm15 knee knee rest vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ xm6 length, width set on cc_error
 xm16 rest enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica off with en
 xm17 gate2 en hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos, the hold level is near vdd
 
