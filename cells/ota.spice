@@ -38,7 +38,7 @@ xm6d out gate2 foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=
 xm8 foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 1 mv at 3.6 ua
 
 * miller compensation
-xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=160 $ a little above 1/gm of xm6
+xrz gate2 zero vss sky130_fd_pr__res_high_po w=1 l=160 $ places the zero, set on the loop bench
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pf, set with the loop and the start-up
 
 * bias floor
