@@ -44,7 +44,7 @@ xdut vdd_dut 0 en vbp inp inn out comparator
 cload out 0 15f
 
 .control
-save vdd inp inn out vsense#branch xdut.tail xdut.d1 xdut.d2
+save vdd inp inn out vsense#branch xdut.tail xdut.p1 xdut.p2
 tran 0.1n $&stop 0 0.5n
 
 let diff = v(inp) - v(inn)
@@ -91,8 +91,8 @@ meas tran rest_a max outn from=$&settled1 to=$&end1
 meas tran inn_max max v(inn) from=$&again1 to=$&end1
 meas tran inn_min min v(inn) from=$&again1 to=$&end1
 meas tran tail_a find v(xdut.tail) when over_a=0 rise=1 td=$&again1
-meas tran d1_a find v(xdut.d1) when over_a=0 rise=1 td=$&again1
-meas tran d2_a find v(xdut.d2) when over_a=0 rise=1 td=$&again1
+meas tran d1_a find v(xdut.p1) when over_a=0 rise=1 td=$&again1
+meas tran d2_a find v(xdut.p2) when over_a=0 rise=1 td=$&again1
 
 * threshold at 0.58 V
 let cross_b = -1
