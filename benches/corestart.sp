@@ -34,12 +34,15 @@ meas tran ready_at trig at=1.3m targ v(ready) val=0.8 rise=1 from=1.3m
 meas tran vo1_peak max v(vo1) from=1.3m to=1.4m
 meas tran vx_min min v(vx) from=1.3m to=1.4m
 meas tran vth_forced find v(vo1) at=1.8m
+let deviation = abs(v(vo1) - vth_start) / vth_start
+meas tran settle_at when deviation=0.002 cross=last from=1.3m to=1.54m
 let loop_offset_mv = 1e3 * (vth_start - vo2_start)
 let ready_us = 1e6 * ready_at
+let settle_us = 1e6 * (settle_at - 1.3m)
 let err_forced = 100 * abs(vth_forced - vth_start) / vth_start
 let err_ramp = 100 * abs(vth_ramp - vth_start) / vth_start
 let settle_25us_pct = 100 * abs(vth_25us - vth_start) / vth_start
 let vth_error_pct = max(err_forced, err_ramp)
-print loop_offset_mv ready_us settle_25us_pct err_forced err_ramp vth_error_pct
+print loop_offset_mv ready_us settle_us settle_25us_pct err_forced err_ramp vth_error_pct
 .endc
 .end

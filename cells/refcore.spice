@@ -101,25 +101,6 @@ xkhi6 khi5 vdd khi6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.
 xkhi7 khi6 vdd khi7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkhi8 khi7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start-up enable, su = en and not nlo
-xsup1 su nlo sup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsup2 sup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsun1 su nlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsun2 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* while su is high vx is joined to a replica of the pass device, so the core
-* starts at about twice its working current instead of from vx at 0 v. Less
-* than that can leave the core below the detector's threshold with the clamp on.
-xsrep1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of mldo
-xsrep2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrep3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrep4 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsusw vx su rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsuk1 rep su suk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 2 ua, so mldo starts near twice its working current
-xsuk2 suk1 su suk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsuk3 suk2 su suk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsuk4 suk3 su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * ready latch, set by nhi, cleared by low current or en low
 xrsp1 rst nlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrsp2 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -138,6 +119,60 @@ xrin rdi rdq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xrop ready rdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xron ready rdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* start-up clamp enable, su = en and not ready
+xsup1 su ready sup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsup2 sup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsun1 su ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsun2 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* while su is high vx is joined to a replica of the pass device, so the core
+* starts at about twice its working current instead of from vx at 0 v. Less
+* than that can leave the core below the detector's threshold with the clamp on.
+xsrep1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of mldo
+xsrep2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrep3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrep4 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsusw vx su rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsuk1 rep su suk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 2 ua, so mldo starts near twice its working current
+xsuk2 suk1 su suk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsuk3 suk2 su suk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsuk4 suk3 su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up boost
+* while en is high and the release latch is clear, about 0.2 ua flows into vo2, so
+* the ota reads too little current from zero up to above the operating point and
+* drives the core there with its own output stage. below the operating point the
+* core's own error is a few millivolts at most and an ota offset can cancel it.
+xbop1 bo1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbop2 bo2 doneq bo1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbr1 bo2 br1 vss sky130_fd_pr__res_high_po w=0.35 l=850 $ about 0.8 mohm a segment
+xbr2 br1 br2 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr3 br2 br3 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr4 br3 br4 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr5 br4 br5 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr6 br5 br6 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr7 br6 br7 vss sky130_fd_pr__res_high_po w=0.35 l=850
+xbr8 br7 vo2 vss sky130_fd_pr__res_high_po w=0.35 l=850
+
+* release delay, a ptat unit charging dly from ready
+xdls dly vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mpd2 unit
+xdlr dly rdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdlc dly vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.7 pf
+xdip1 dlyb dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input ramp
+xdin1 dlyb dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdip2 setd dlyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdin2 setd dlyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* release latch, set by setd, cleared with the ready latch
+xlqp1 doneq rst lqp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlqp2 lqp doneqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlqn1 doneq rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlqn2 doneq doneqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbp1 doneqb setd lbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlbp2 lbp doneq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlbn1 doneqb setd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbn2 doneqb doneq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * wire load estimate
 cw_vtop vtop vss 20f
 cw_vx vx vss 10f
@@ -145,4 +180,5 @@ cw_ich ich vss 20f
 cw_vbp vbp vss 10f
 cw_d1 d1 vss 5f
 cw_rep rep vss 5f
+cw_bo2 bo2 vss 5f
 .ends
