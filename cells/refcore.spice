@@ -125,9 +125,9 @@ xsup2 sup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xsun1 su ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsun2 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* while su is high vx is joined to a replica of the pass device, so the core
-* starts at about twice its working current instead of from vx at 0 v. Less
-* than that can leave the core below the detector's threshold with the clamp on.
+* until ready vx is joined to a replica of the pass device. the clamp lets go on
+* the latched ready, never on the detector's own level, and the ota can override
+* it in either direction.
 xsrep1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of mldo
 xsrep2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrep3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -138,7 +138,7 @@ xsuk2 suk1 su suk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4
 xsuk3 suk2 su suk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsuk4 suk3 su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start-up boost
+* start-up boost into vo2
 * while en is high and the release latch is clear, about 0.2 ua flows into vo2, so
 * the ota reads too little current from zero up to above the operating point and
 * drives the core there with its own output stage. below the operating point the
