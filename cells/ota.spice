@@ -60,7 +60,7 @@ xm13 feed en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * while en is low vx sits at vdd, so gate2 is held one mldo vsg above its working
 * level. the miller capacitor then already holds its working voltage and does not
 * slew when the core releases vx. xr1 and xr2 feed the replica stack.
-xm14 knee knee hold hold sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mldo unit in its own well
+xm14 knee knee hold hold sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mldo unit in its own well
 xm15 knee knee rest vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ xm6 length, width set on cc_error
 xm16 rest enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica off with en
 xm17 gate2 en hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos, the hold level is near vdd
