@@ -1,0 +1,263 @@
+"""Draws the timing cell of spreadtrim from SKY130 layers into build/gds/timing.gds.
+
+Run from the project root with a Python that has the klayout module.
+Device sizes are read from cells/timing.spice, so a resized schematic needs only a rerun.
+"""
+
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "timing.spice"
+OUTPUT = ROOT / "build" / "gds" / "timing.gds"
+
+# layout choices that the schematic does not give
+CAP_GAP = 2.0            # between capm units
+TRACK = 1.0              # width of each top-plate track
+ROUTE = 1.5              # width of the met4 buses and side routes
+REGION_END = 0.45        # source or drain at a row end
+REGION_INNER = 0.5       # source or drain between gates
+BUS = 0.6                # met2 bus width
+BUS_PITCH = 1.2
+SIDE = -6.5              # left edge of the side routes
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+    "lvtn": (125, 44), "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met4": (71, 5)}
+
+# cut size, spacing, and the enclosure that each cut needs below and above
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
+    "via2": (0.2, 0.2), "via3": (0.2, 0.2),
+}
+
+
+def sizes():
+    """Width and length of each instance in the schematic, in um."""
+    found = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", " ".join(words)))
+            found[words[0].lower()] = (float(values["w"]), float(values["l"]))
+    return found
+
+
+def snap(value):
+    return round(value / 0.005) * 5
+
+
+class Cell:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, margin=0.0):
+        """An array of cuts centred in a box, each at least margin inside it."""
+        size, space = CUTS[layer]
+        pitch = size + space
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-9))
+        rows = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-9))
+        left = (x1 + x2) / 2 - (columns * pitch - space) / 2
+        bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def save(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def contact_column(cell, x, y1, y2, bottom):
+    """licon on diff, tap or poly, with li, mcon and a met1 strip over it, centred at x."""
+    half = 0.085
+    cell.cuts("licon", x - half, y1, x + half, y2, 0.1)
+    cell.box("li", x - half, y1, x + half, y2)
+    cell.cuts("mcon", x - half, y1, x + half, y2, 0.06)
+    cell.box("met1", x - 0.145, y2, x + 0.145, bottom)
+
+
+def via_down(cell, x, y):
+    """met1 to a met2 bus at height y."""
+    cell.box("met1", x - 0.16, y - 0.225, x + 0.16, y + 0.225)
+    cell.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def gate_pad(cell, x, y, port):
+    """Poly pad with its contact, li and a met1 pad that carries the port's label."""
+    cell.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cell.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.8)
+    cell.label("met1", port, x, y + 0.5)
+
+
+def row(x0, widths):
+    """Left edges of the alternating regions and gates of a finger row."""
+    edges = [x0]
+    for width in widths:
+        edges.append(edges[-1] + width)
+    return edges
+
+
+def draw():
+    size = sizes()
+    cell = Cell("timing")
+
+    # capacitor array, rows ABBA over BAAB inside a ring of dummies
+    unit, _ = size["xc1a"]
+    pitch = unit + CAP_GAP
+    width = 6 * pitch - CAP_GAP
+    height = 4 * pitch - CAP_GAP
+    pattern = {2: "ABBA", 1: "BAAB"}
+    cell.box("met3", -1.5, -1.0, width + 1.5, height + 1.0)
+    for r in range(4):
+        for c in range(6):
+            x, y = c * pitch, r * pitch
+            cell.box("capm", x, y, x + unit, y + unit)
+            if r in pattern and 1 <= c <= 4:
+                net = pattern[r][c - 1]
+                track = x + 1.0 if net == "A" else x + unit - 1.0 - TRACK
+                cell.cuts("via3", track, y, track + TRACK, y + unit, 0.2)
+            elif c in (0, 5):
+                cell.box("met4", x + 2.0, y + 2.0, x + unit - 2.0, y + unit - 2.0)
+                cell.cuts("via3", x + 2.0, y + 2.0, x + unit - 2.0, y + unit - 2.0, 0.1)
+                edge = -0.64 if c == 0 else width + 0.64
+                outer = edge - 0.2 if c == 0 else edge + 0.2
+                cell.box("met4", outer, y + unit / 2 - 1.0, x + unit / 2, y + unit / 2 + 1.0)
+                cell.cuts("via3", edge - 0.1, y + unit / 2 - 1.0, edge + 0.1, y + unit / 2 + 1.0, 0.1)
+            else:
+                # top and bottom dummies tie to the plate in the gap nearer the centre
+                inner = y + unit + CAP_GAP / 2 if r == 0 else y - CAP_GAP / 2
+                cell.box("met4", x + 4.5, y + 2.0, x + unit - 4.5, y + unit - 2.0)
+                cell.cuts("via3", x + 4.5, y + 2.0, x + unit - 4.5, y + unit - 2.0, 0.1)
+                reach = inner + 0.3 if r == 0 else inner - 0.3
+                cell.box("met4", x + 4.5, reach, x + unit - 4.5, y + unit / 2)
+                cell.cuts("via3", x + 4.5, inner - 0.1, x + unit - 4.5, inner + 0.1, 0.1)
+
+    # top-plate tracks, c1 to the bus above and c2 to the bus below
+    # Both buses and both side routes have the same length, so the wiring loads c1 and c2 alike.
+    reach = 4 * pitch + unit - 1.0
+    for c in range(1, 5):
+        x = c * pitch
+        cell.box("met4", x + 1.0, 0.0, x + 1.0 + TRACK, height + 1.0)
+        cell.box("met4", x + unit - 1.0 - TRACK, -1.0, x + unit - 1.0, height)
+    cell.box("met4", SIDE, height + 1.0, reach, height + 1.0 + ROUTE)
+    cell.box("met4", SIDE, -1.0 - ROUTE, reach, -1.0)
+
+    # met2 buses under the devices, level with the middle of the array
+    top = height / 2 + 1.5 * BUS_PITCH
+    bus = {"vc1": top, "ich": top - BUS_PITCH, "vss": top - 2 * BUS_PITCH, "vc2": top - 3 * BUS_PITCH}
+
+    # steering pair, ABBA, in an n-well of its own
+    steer_w, steer_l = size["xms1"]
+    finger = round(steer_w / 2 / 0.005) * 0.005
+    order = "ABBA"
+    drains = {"A": "vc1", "B": "vc2"}
+    nets = [drains[order[0]]]
+    for device in order:
+        nets.append("ich" if nets[-1] != "ich" else drains[device])
+    xp, yp = SIDE - 14.0, top + 2.0
+    widths = [REGION_END]
+    for i in range(len(order)):
+        widths += [steer_l, REGION_INNER if i < len(order) - 1 else REGION_END]
+    edges = row(xp, widths)
+    right = edges[-1]
+    cell.box("diff", xp, yp, right, yp + finger)
+    for k, net in enumerate(nets):
+        x = (edges[2 * k] + edges[2 * k + 1]) / 2
+        contact_column(cell, x, yp, yp + finger, bus[net] - 0.225)
+        via_down(cell, x, bus[net])
+        if net != "ich" and k < 3:
+            cell.label("met1", net, x, yp + finger / 2)
+    bar_b = yp + finger + 0.45
+    bar_a = bar_b + 0.33 + 0.3
+    fingers = {"A": [], "B": []}
+    for i, device in enumerate(order):
+        fingers[device].append((edges[2 * i + 1], edges[2 * i + 2]))
+    for device, bar in (("A", bar_a), ("B", bar_b)):
+        for left_edge, right_edge in fingers[device]:
+            cell.box("poly", left_edge, yp - 0.15, right_edge, bar + 0.33)
+    a_pad = (edges[0] + edges[1]) / 2
+    b_pad = (edges[4] + edges[5]) / 2
+    cell.box("poly", a_pad - 0.165, bar_a, fingers["A"][-1][1], bar_a + 0.33)
+    cell.box("poly", fingers["B"][0][0], bar_b, fingers["B"][-1][1], bar_b + 0.33)
+    gate_pad(cell, a_pad, bar_a + 0.165, "phib")
+    gate_pad(cell, b_pad, bar_b + 0.165, "phi")
+    well_tap = right + 0.5
+    cell.box("tap", well_tap, yp, well_tap + 0.41, yp + finger)
+    contact_column(cell, well_tap + 0.205, yp, yp + finger, bus["ich"] - 0.225)
+    via_down(cell, well_tap + 0.205, bus["ich"])
+    cell.label("met1", "ich", well_tap + 0.205, yp + finger / 2)
+    cell.box("psdm", xp - 0.2, yp - 0.2, right + 0.25, yp + finger + 0.2)
+    cell.box("nsdm", right + 0.25, yp - 0.2, well_tap + 0.61, yp + finger + 0.2)
+    cell.box("lvtn", xp - 0.25, yp - 0.4, right + 0.25, yp + finger + 0.4)
+    cell.box("nwell", xp - 0.4, yp - 0.4, well_tap + 0.71, yp + finger + 0.4)
+
+    # discharge switches, sharing their source
+    dis_w, dis_l = size["xmd1"]
+    xn, yn = well_tap + 3.5, top + 2.5
+    edges = row(xn, [REGION_END, dis_l, REGION_INNER, dis_l, REGION_END])
+    right = edges[-1]
+    cell.box("diff", xn, yn, right, yn + dis_w)
+    for k, net in enumerate(("vc1", "vss", "vc2")):
+        x = (edges[2 * k] + edges[2 * k + 1]) / 2
+        contact_column(cell, x, yn, yn + dis_w, bus[net] - 0.225)
+        via_down(cell, x, bus[net])
+    bar = yn + dis_w + 0.45
+    for k, port in ((1, "dis1"), (3, "dis2")):
+        cell.box("poly", edges[k], yn - 0.15, edges[k + 1], bar + 0.33)
+        pad = (edges[k - 1] + edges[k]) / 2 if k == 1 else (edges[k + 1] + edges[k + 2]) / 2
+        cell.box("poly", min(pad - 0.165, edges[k]), bar, max(pad + 0.165, edges[k + 1]), bar + 0.33)
+        gate_pad(cell, pad, bar + 0.165, port)
+    body_tap = right + 0.5
+    cell.box("tap", body_tap, yn, body_tap + 0.41, yn + dis_w)
+    contact_column(cell, body_tap + 0.205, yn, yn + dis_w, bus["vss"] - 0.225)
+    via_down(cell, body_tap + 0.205, bus["vss"])
+    cell.label("met1", "vss", body_tap + 0.205, yn + dis_w / 2)
+    cell.box("nsdm", xn - 0.2, yn - 0.2, right + 0.25, yn + dis_w + 0.2)
+    cell.box("psdm", right + 0.25, yn - 0.2, body_tap + 0.61, yn + dis_w + 0.2)
+
+    # buses, the side routes and their stacks down to met2, and the plate's tie
+    ends = {"vc1": (xp, SIDE + ROUTE), "vc2": (xp, SIDE + ROUTE), "ich": (xp, well_tap + 0.6), "vss": (xn, -0.6)}
+    for net, (x1, x2) in ends.items():
+        cell.box("met2", x1, bus[net] - BUS / 2, x2, bus[net] + BUS / 2)
+    cell.box("met4", SIDE, bus["vc1"] - 0.6, SIDE + ROUTE, height + 1.0 + ROUTE)
+    cell.box("met4", SIDE, -1.0 - ROUTE, SIDE + ROUTE, bus["vc2"] + 0.6)
+    for net in ("vc1", "vc2"):
+        y = bus[net]
+        cell.box("met3", SIDE, y - 0.6, SIDE + ROUTE, y + 0.6)
+        cell.cuts("via3", SIDE, y - 0.6, SIDE + ROUTE, y + 0.6, 0.1)
+        cell.box("met2", SIDE, y - 0.6, SIDE + ROUTE, y + 0.6)
+        cell.cuts("via2", SIDE, y - 0.6, SIDE + ROUTE, y + 0.6, 0.1)
+    y = bus["vss"]
+    cell.box("met2", -1.5, y - 0.6, -0.6, y + 0.6)
+    cell.cuts("via2", -1.5, y - 0.6, -0.6, y + 0.6, 0.1)
+    return cell
+
+
+if __name__ == "__main__":
+    draw().save(OUTPUT)
+    print(f"wrote {OUTPUT.relative_to(ROOT)}", file=sys.stderr)
