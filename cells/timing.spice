@@ -18,12 +18,4 @@ xc2b vc2 vss sky130_fd_pr__cap_mim_m3_1 w=14.38 l=14.38
 xc2c vc2 vss sky130_fd_pr__cap_mim_m3_1 w=14.38 l=14.38
 xc2d vc2 vss sky130_fd_pr__cap_mim_m3_1 w=14.38 l=14.38
 
-* wire load estimate
-cw_ich ich vss 15f
-cw_vc1 vc1 vss 20f
-cw_vc2 vc2 vss 20f
-cw_phi phi vss 5f
-cw_phib phib vss 5f
-cw_dis1 dis1 vss 3f
-cw_dis2 dis2 vss 3f
 .ends
