@@ -16,8 +16,8 @@ OUTPUT = ROOT / "build" / "gds" / "timing.gds"
 
 # layout choices that the schematic does not give
 CAP_GAP = 2.0            # between capm units
-TRACK = 1.0              # width of each top-plate track
-ROUTE = 1.5              # width of the met4 buses and side routes
+TRACK = 0.5              # width of each top-plate track
+ROUTE = 1.0              # width of the met4 buses and side routes
 REGION_END = 0.45        # source or drain at a row end
 REGION_INNER = 0.5       # source or drain between gates
 BUS = 0.6                # met2 bus width
