@@ -1,8 +1,4 @@
-"""Draws the timing cell of spreadtrim from SKY130 layers into build/gds/timing.gds.
-
-Run from the project root with a Python that has the klayout module.
-Device sizes are read from cells/timing.spice, so a resized schematic needs only a rerun.
-"""
+"""Draws the timing cell from SKY130 layers, with every device size taken from cells/timing.spice."""
 
 import pathlib
 import re
@@ -30,9 +26,9 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
-LABELS = {"met1": (68, 5), "met4": (71, 5)}
+LABELS = {"met1": (68, 5)}
 
-# cut size, spacing, and the enclosure that each cut needs below and above
+# cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
     "via2": (0.2, 0.2), "via3": (0.2, 0.2),
@@ -127,43 +123,44 @@ def draw():
     cell = Cell("timing")
 
     # capacitor array, rows ABBA over BAAB inside a ring of dummies
-    unit, _ = size["xc1a"]
-    pitch = unit + CAP_GAP
-    width = 6 * pitch - CAP_GAP
-    height = 4 * pitch - CAP_GAP
+    across, along = size["xc1a"]
+    pitch_x, pitch_y = across + CAP_GAP, along + CAP_GAP
+    width = 6 * pitch_x - CAP_GAP
+    height = 4 * pitch_y - CAP_GAP
     pattern = {2: "ABBA", 1: "BAAB"}
     cell.box("met3", -1.5, -1.0, width + 1.5, height + 1.0)
     for r in range(4):
         for c in range(6):
-            x, y = c * pitch, r * pitch
-            cell.box("capm", x, y, x + unit, y + unit)
+            x, y = c * pitch_x, r * pitch_y
+            cell.box("capm", x, y, x + across, y + along)
             if r in pattern and 1 <= c <= 4:
                 net = pattern[r][c - 1]
-                track = x + 1.0 if net == "A" else x + unit - 1.0 - TRACK
-                cell.cuts("via3", track, y, track + TRACK, y + unit, 0.2)
+                track = x + 1.0 if net == "A" else x + across - 1.0 - TRACK
+                cell.cuts("via3", track, y, track + TRACK, y + along, 0.2)
             elif c in (0, 5):
-                cell.box("met4", x + 2.0, y + 2.0, x + unit - 2.0, y + unit - 2.0)
-                cell.cuts("via3", x + 2.0, y + 2.0, x + unit - 2.0, y + unit - 2.0, 0.1)
+                middle = y + along / 2
+                cell.box("met4", x + 2.0, y + 2.0, x + across - 2.0, y + along - 2.0)
+                cell.cuts("via3", x + 2.0, y + 2.0, x + across - 2.0, y + along - 2.0, 0.1)
                 edge = -0.64 if c == 0 else width + 0.64
                 outer = edge - 0.2 if c == 0 else edge + 0.2
-                cell.box("met4", outer, y + unit / 2 - 1.0, x + unit / 2, y + unit / 2 + 1.0)
-                cell.cuts("via3", edge - 0.1, y + unit / 2 - 1.0, edge + 0.1, y + unit / 2 + 1.0, 0.1)
+                cell.box("met4", outer, middle - 1.0, x + across / 2, middle + 1.0)
+                cell.cuts("via3", edge - 0.1, middle - 1.0, edge + 0.1, middle + 1.0, 0.1)
             else:
                 # top and bottom dummies tie to the plate in the gap nearer the centre
-                inner = y + unit + CAP_GAP / 2 if r == 0 else y - CAP_GAP / 2
-                cell.box("met4", x + 4.5, y + 2.0, x + unit - 4.5, y + unit - 2.0)
-                cell.cuts("via3", x + 4.5, y + 2.0, x + unit - 4.5, y + unit - 2.0, 0.1)
+                inner = y + along + CAP_GAP / 2 if r == 0 else y - CAP_GAP / 2
                 reach = inner + 0.3 if r == 0 else inner - 0.3
-                cell.box("met4", x + 4.5, reach, x + unit - 4.5, y + unit / 2)
-                cell.cuts("via3", x + 4.5, inner - 0.1, x + unit - 4.5, inner + 0.1, 0.1)
+                cell.box("met4", x + 4.5, y + 2.0, x + across - 4.5, y + along - 2.0)
+                cell.cuts("via3", x + 4.5, y + 2.0, x + across - 4.5, y + along - 2.0, 0.1)
+                cell.box("met4", x + 4.5, reach, x + across - 4.5, y + along / 2)
+                cell.cuts("via3", x + 4.5, inner - 0.1, x + across - 4.5, inner + 0.1, 0.1)
 
     # top-plate tracks, c1 to the bus above and c2 to the bus below
     # Both buses and both side routes have the same length, so the wiring loads c1 and c2 alike.
-    reach = 4 * pitch + unit - 1.0
+    reach = 4 * pitch_x + across - 1.0
     for c in range(1, 5):
-        x = c * pitch
+        x = c * pitch_x
         cell.box("met4", x + 1.0, 0.0, x + 1.0 + TRACK, height + 1.0)
-        cell.box("met4", x + unit - 1.0 - TRACK, -1.0, x + unit - 1.0, height)
+        cell.box("met4", x + across - 1.0 - TRACK, -1.0, x + across - 1.0, height)
     cell.box("met4", SIDE, height + 1.0, reach, height + 1.0 + ROUTE)
     cell.box("met4", SIDE, -1.0 - ROUTE, reach, -1.0)
 
