@@ -3,10 +3,20 @@ SIM := signoff sim $(CONFIG)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence latch-block mismatch trim-reach crossings
+
+# drawn cells into build/gds, from the klayout.db script
+layout:
+	$(PYTHON_EXE) layout/draw.py
+
+# committed pictures of the drawn cells
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # whole oscillator at typical, nominal code
-sim:
+sim: layout
 	$(SIM) osc --corner tt --samples 0 | grep -E '^osc|freq_mhz|idd_ua'
 
 # what CI runs before signoff
@@ -42,7 +52,26 @@ ota-block:
 	tools/record.sh ota_block tt ss_cold ff_hot
 
 comparator-block:
-	tools/record.sh comparator_block tt ss_cold ff_hot
+	tools/record.sh -s 20 -r 11 comparator_block tt ss_cold ff_hot
 
 convergence:
 	tools/record.sh convergence tt
+
+latch-block:
+	tools/record.sh latch_block tt ss_cold ff_hot
+
+# mismatch draws other than CI's, whole oscillator from enable, then drift and supply at the calibrated code
+mismatch: layout
+	tools/record.sh -n osc_mismatch_tt -s 30 -r 31 osc tt
+	tools/record.sh -n osc_mismatch_corners -s 20 -r 31 osc ss_cold ff_hot
+	tools/record.sh -n drift_mismatch -s 5 -r 31 drift ss_cold ff_hot
+	tools/record.sh -n supply_mismatch -s 5 -r 31 supply ss_cold ff_hot
+
+# codes that the parts need at 1.8 V and 27 C at the stacked process corners
+trim-reach: layout
+	tools/record.sh -n trim_reach -s 10 -r 31 -a vdd=1.8 -a temp=27 osc ss_cold ff_hot
+
+# each block's shortest bench and the trimmed oscillator at the crossings
+crossings: layout
+	tools/record.sh -c benches/crossings.toml -n crossings refcore_dc ss_cold_rclow ff_hot_lowvdd_rchigh sf_cold_lowvdd fs_hot_highvdd
+	tools/record.sh -c benches/crossings.toml -n crossings_blocks ota_block ss_cold_rclow ff_hot_lowvdd_rchigh sf_cold_lowvdd fs_hot_highvdd

@@ -1,38 +1,33 @@
-convergence: whole oscillator at the nominal code with trap and gear, at the bench step and at finer ones
+convergence: whole oscillator at the nominal code against the maximum step and the charge tolerance
+
 .include cells/spreadtrim.spice
 
 .param supply={vdd} en_off=1
 .param bit0=0 bit1=0 bit2=1 bit3=0 bit4=1 bit5=1 bit6=0
+.param maxstep=3 chargetol=-14 gear=0
 .include benches/oscillator.inc
 
+* the sweep values reach the control block through these nodes
+bstep setting_step 0 v={maxstep}
+btol setting_tol 0 v={chargetol}
+bgear setting_gear 0 v={gear}
+
 .control
+op
+let step_ns = v(setting_step)
+let tolerance = 10^v(setting_tol)
+let use_gear = v(setting_gear)
+set step = "$&step_ns"
+set tolerance = "$&tolerance"
+if use_gear > 0.5
+  option method=gear
+end
+option chgtol=$tolerance
+destroy all
 save clk en vmeas#branch
+tran 1n 40u 0 {$step}n
 set wr_singlescale
 set wr_vecnames
-
-* reset puts back the deck's options, so the method is set after it
-option method=trap
-tran 1n 40u 0 3n
-wrdata trap_3n.txt v(clk) v(en) i(vmeas)
-destroy all
-reset
-option method=trap
-tran 1n 40u 0 1.5n
-wrdata trap_1n5.txt v(clk) v(en) i(vmeas)
-destroy all
-reset
-option method=trap
-tran 1n 40u 0 0.75n
-wrdata trap_0n75.txt v(clk) v(en) i(vmeas)
-destroy all
-reset
-option method=gear
-tran 1n 40u 0 3n
-wrdata gear_3n.txt v(clk) v(en) i(vmeas)
-destroy all
-reset
-option method=gear
-tran 1n 40u 0 1.5n
-wrdata gear_1n5.txt v(clk) v(en) i(vmeas)
+wrdata osc.txt v(clk) v(en) i(vmeas)
 .endc
 .end
