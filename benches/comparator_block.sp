@@ -29,14 +29,15 @@ cthreshold inn 0 0.5p
 .param zero2b={peak2b+drop} end2={zero2b+rest} below2={end2+1.1u} above2={below2+sweep}
 .csparam vlow={vlow} vhigh={vhigh} start1={start1} again1={again1} settled1={zero1b+200n} end1={end1} below1={below1} above1={above1}
 .csparam start2={start2} again2={again2} zero2b={zero2b} end2={end2} below2={below2} above2={above2}
-.csparam stop={above2+sweep+200n}
+.csparam stop={above2+sweep+200n} swing={0.52}
 vramp ramp_source 0 pwl(0 0 {start1} 0 {peak1} {vlow+over} {zero1} 0 {again1} 0
 + {peak1b} {vlow+over} {zero1b} 0 {end1} 0 {end1+100n} {vlow-span} {below1} {vlow-span}
 + {above1} {vlow+span} {above1+sweep} {vlow-span} {above1+sweep+100n} 0
 + {start2} 0 {peak2} {vhigh+over} {zero2} 0 {again2} 0
 + {peak2b} {vhigh+over} {zero2b} 0 {end2} 0 {end2+100n} {vhigh-span} {below2} {vhigh-span}
 + {above2} {vhigh+span} {above2+sweep} {vhigh-span} {above2+sweep+100n} 0)
-rramp ramp_source inp 100
+rramp ramp_source inp_feed 100
+vcharge inp_feed inp 0
 
 xdut vdd_dut 0 en vbp inp inn out comparator
 
@@ -44,7 +45,7 @@ xdut vdd_dut 0 en vbp inp inn out comparator
 cload out 0 15f
 
 .control
-save vdd inp inn out vsense#branch xdut.tail xdut.p1 xdut.p2
+save vdd inp inn out vsense#branch vcharge#branch xdut.tail xdut.p1 xdut.p2
 tran 0.1n $&stop 0 0.5n
 
 let diff = v(inp) - v(inn)
@@ -112,6 +113,14 @@ meas tran inn_max_b max v(inn) from=$&again2 to=$&end2
 meas tran inn_min_b min v(inn) from=$&again2 to=$&end2
 meas tran tail_b find v(xdut.tail) when over_b=0 rise=1 td=$&again2
 
+* charge into inp from 0 V to 0.52 V, on the first ramp to 0.58 V
+let swing_at = -1
+let charge = -1
+meas tran swing_at when v(inp)=$&swing rise=1 td=$&start2
+if swing_at > start2
+  meas tran charge integ vcharge#branch from=$&start2 to=$&swing_at
+end
+
 * order checks catch a crossing taken from the wrong ramp
 if cross_a < again1 or trip_a < again1 or out_a < trip_a or out_a > end1
   let ok = 0
@@ -128,7 +137,7 @@ end
 if idd <= 0 or high_a = -1 or rest_a = -1 or inn_max = -1 or inn_min = -1
   let ok = 0
 end
-if inn_max_b = -1 or inn_min_b = -1 or tail_a = -1 or tail_b = -1
+if inn_max_b = -1 or inn_min_b = -1 or tail_a = -1 or tail_b = -1 or charge <= 0
   let ok = 0
 end
 
@@ -186,10 +195,11 @@ if ok = 1
   let swing_pct = (high_a - rest_a) * 100
   let pair_margin_mv = (tail_a - max(d1_a, d2_a)) * 1e3
   let tail_margin_mv = (v(vdd)[0] - tail_b) * 1e3
+  let input_ff = charge / swing * 1e15
   print hysteresis_mv hysteresis_hi_mv offset_mv offset_hi_mv
   print delay_ns delay_hi_ns delay_zero_ns delay_zero_hi_ns recover_ns
   print kick_mv kick_hi_mv disturb_mv disturb_hi_mv
-  print idd_ua swing_pct clean rises_a rises_b rises_sweep_a rises_sweep_b pair_margin_mv tail_margin_mv
+  print idd_ua swing_pct clean rises_a rises_b rises_sweep_a rises_sweep_b pair_margin_mv tail_margin_mv input_ff
 else
   echo error: a measurement failed or came from the wrong edge
   print cross_a trip_a out_a fall_a low_a up_a down_a idd cross_b trip_b out_b fall_b low_b up_b down_b
