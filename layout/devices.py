@@ -1,0 +1,105 @@
+"""SKY130 layers, cut rules and the device pieces that the drawn cells share."""
+
+import pathlib
+import re
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+    "lvtn": (125, 44), "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5)}
+
+# cut size and spacing
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
+    "via2": (0.2, 0.2), "via3": (0.2, 0.2),
+}
+
+
+def sizes(cell):
+    """Width and length of each instance in the cell's schematic, in um."""
+    found = {}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", " ".join(words)))
+            found[words[0].lower()] = (float(values["w"]), float(values["l"]))
+    return found
+
+
+def snap(value):
+    return round(value / 0.005) * 5
+
+
+class Cell:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, margin=0.0):
+        """An array of cuts centred in a box, each at least margin inside it."""
+        size, space = CUTS[layer]
+        pitch = size + space
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-9))
+        rows = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-9))
+        left = (x1 + x2) / 2 - (columns * pitch - space) / 2
+        bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def save(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def contact_column(cell, x, y1, y2, bottom):
+    """licon on diff, tap or poly, with li, mcon and a met1 strip over it, centred at x."""
+    half = 0.085
+    cell.cuts("licon", x - half, y1, x + half, y2, 0.1)
+    cell.box("li", x - half, y1, x + half, y2)
+    cell.cuts("mcon", x - half, y1, x + half, y2, 0.06)
+    cell.box("met1", x - 0.145, y2, x + 0.145, bottom)
+
+
+def via_down(cell, x, y):
+    """met1 to a met2 bus at height y."""
+    cell.box("met1", x - 0.16, y - 0.225, x + 0.16, y + 0.225)
+    cell.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def gate_pad(cell, x, y, port):
+    """Poly pad with its contact, li and a met1 pad that carries the port's label."""
+    cell.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cell.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.8)
+    cell.label("met1", port, x, y + 0.5)
+
+
+def row(x0, widths):
+    """Left edges of the alternating regions and gates of a finger row."""
+    edges = [x0]
+    for width in widths:
+        edges.append(edges[-1] + width)
+    return edges
