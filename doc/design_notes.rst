@@ -124,3 +124,110 @@ Block first cuts
   of the same finger (nfet_01v8 w=3 l=0.18), with 32, 32, 16, 8, 4, 2 and 1
   fingers from bit 0 to bit 6, so that each carry cancels to first order; the
   worst step error is 0.020 LSB (routpair_dc, ss_cold).
+
+Core held below its operating point by the OTA offset
+-----------------------------------------------------
+
+Outside CI, one ss_cold mismatch sample of the osc bench stayed at about 60%
+of its current with no clock, and another started only after 22 us. An
+open-loop sweep of the first-cut core (vx forced, code 52) showed the cause.
+Below its operating point both branches become nearly identical R1 and ROUT
+dividers, because M1 and M2 barely conduct, so the error vo1 - vo2 falls to
+-1.7 mV at a quarter of the operating current at tt and to -0.3 mV at 0.36 of
+it at ss_cold. An OTA offset of a few millivolts of the wrong sign then makes
+an unstable equilibrium between 0.3 and 0.6 of the operating current, below
+which the core falls back to zero. A clamp released at a fixed fraction of
+nominal let go below that point, and its release node (an inverter input at
+its threshold) let clamp, core and detector settle together. Two latched
+releases (a one-shot at a quarter of nominal, and a re-armed one at a tenth)
+failed in 4 of 7 ss_cold samples and in a relaxation oscillation.
+
+The start-up now injects about 0.2 uA into vo2 through 6.3 MOhm of
+res_high_po while en is high and a release latch is clear. The OTA itself then
+reads too little current from zero up to above the operating point and drives
+the core there, and the latch is set a fixed delay after ready (a PTAT unit
+charging 0.7 pF), so the loop settles from above, where the error is tens of
+millivolts of the right sign. With forced OTA offsets of -6 to +6 mV every
+start released at 1.03 to 1.23 of the final current (refcore_offset, three
+corners), and 64 corestart samples at ss_cold and ff_hot (seeds 11 and 12,
+loop offsets of -11.8 to +12.4 mV) all reached their final threshold.
+
+The ready signal that releases the latch now also waits for the release. With
+ready set at a quarter of nominal the clock ran while the boost was still
+driving the core up, and at ff_hot its first pulses after the first period
+were 173 and 287 ns against a 921 ns period (osc, ff_hot). Gated by the
+release, the shortest pulse there is 49.8% of the period.
+
+OTA hold level after the core was resized
+-----------------------------------------
+
+The pass device and its copies were lengthened to w=2 l=8 units to bring the
+KL copy into strong inversion, but the OTA's hold replica was still a w=4 l=1
+unit of the old pass device. The hold then left vx about 0.17 V from its
+working level at ss_cold, which the OTA had to slew on its 40 nA floor bias,
+and the core reached its threshold 11 us later. The replica is now a unit of
+the new pass device.
+
+OTA input pair out of saturation at ff_hot
+------------------------------------------
+
+The first long mirror for the offset cut (w=2 l=16) with the pair's wells on
+the tail left the pair out of saturation at ff_hot, where its VSG is only
+about 0.13 V, and ota_block read 18 dB of gain and 108 mV of offset with
+0.40 V inputs. The pair's wells moved to vdd, which lifts the tail by about
+0.2 V through the body effect, and the gain at ff_hot is now 70 dB or more at
+every input level.
+
+Comparator hysteresis against delay and offset
+-----------------------------------------------
+
+Three cuts were tried for a hysteresis that mismatch cannot remove with an
+offset of 2 mV sigma.
+
+1. Cross-coupled loads at 1.2 of the diodes in the first stage, with a 60 um2
+   lvt pair for the offset: 11.5 to 17 mV of hysteresis at tt and ss_cold but
+   43 to 51 ns of delay at every corner, because the latched stage must lift
+   its off-side node through a full load VGS on little current, and the whole
+   oscillator ran 13% slow at tt.
+2. A preamplifier (the same pair, diode loads with cross-coupled devices at
+   0.6 of them, no latching) whose output steers a vbp-derived current into the
+   node that holds the present state: 10.1 to 17 mV of hysteresis over 60
+   samples at three corners, a kick on vo1 under 1.4 mV, clean edges, a delay of
+   15.5 to 20.2 ns that moves 0.5 ns from 1.6 to 1.98 V, but 3.4 mV sigma of
+   offset, because the 1 to 2 um2 loads add to the pair's share.
+3. Single stages with cross-coupled loads of 1.12 to 1.2 and larger loads, and a
+   preamplifier into a separate cross-coupled latch stage: 25 to 56 ns of delay
+   for the single stages, and a hysteresis falling to 1 to 2 mV at ff_hot for
+   the latch stage (comparator_trials record).
+
+The second cut is in the design. Its hysteresis comes from the steered
+current, not from a cross-coupled hysteresis load as the specification
+describes the comparator, and its offset misses the 2 mV rule; both are listed
+in signoff/pending. Its 60 um2 pair also puts 90 to 168 fF (input_ff) on the
+timing capacitor, which lengthens the period and does not track the MIM
+capacitor over corners.
+
+Single injection in the loop bench
+----------------------------------
+
+The loop bench broke the loop at vx with a voltage source and read the ratio
+of the two sides. The core's gate load on vx is not small against the OTA's
+output impedance at high frequency, so that ratio rose back above 0 dB near
+10 MHz, and with the Miller capacitor returned to vss (the planted fault) it
+stayed at +20 dB up to 10 GHz, so the bench found no crossing and printed no
+phase margin. The bench now injects a voltage and then a current at the same
+point and combines the two ratios (Middlebrook). The phase margin reads 70, 82
+and 58 degrees at tt, ss_cold and ff_hot, and the fault reads -35 degrees at
+tt.
+
+Wiring imbalance between C1 and C2
+----------------------------------
+
+In the first floorplan of the timing cell the devices sat below the capacitor
+array and only C1's top plate reached them, through a long met4 side route.
+Extraction gave 130 fF of wiring on vc1 against 119 fF on vc2, about 0.65% of
+each capacitor and more than the 0.5% match row allows. The devices were moved
+beside the array at its mid-height, where equal side routes from the upper and
+lower buses reach them, and the tracks were narrowed from 3 to 0.5 um.
+Extraction then gave 67.9 and 68.8 fF, and timing_match 0.04 to 0.12% at the
+three corners.

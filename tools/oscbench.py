@@ -16,6 +16,9 @@ NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 CODES = 128
 STOP = "40u"
+# the trim row's 0.3% wants the period to a few hundredths of a percent, which the
+# default tolerance misses by about 0.1% at a 3 ns step (convergence record)
+TRIM_OPTIONS = ("reltol=1e-4",)
 EXTRA_RUNS = 3
 TABLE_LINE = re.compile(r"^rout1_code(\d+)_kohm\s*=\s*(\S+)\s*$")
 
@@ -73,9 +76,10 @@ def parse_table(text):
     return table
 
 
-def oscillator(name, points, code, directory):
+def oscillator(name, points, code, directory, options=()):
     """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
     lines = header_lines(f"{name} at code {code}")
+    lines += [f".option {option}" for option in options]
     lines += [f".param supply={points[0][0]} en_off=1", f".param {bits(code)}",
               f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control",
               "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch"]
@@ -120,12 +124,12 @@ def best_code(measured, low, high):
 def trim(directory, supply, temperature):
     table = rout_table(directory)
     point = [(supply, temperature)]
-    nominal = oscillator("nominal", point, NOMINAL_CODE, directory)[0]
+    nominal = oscillator("nominal", point, NOMINAL_CODE, directory, TRIM_OPTIONS)[0]
     low, high = bracket(nominal, table)
     measured = {NOMINAL_CODE: nominal}
     for code in (low, high):
         if code not in measured:
-            measured[code] = oscillator(f"code{code}", point, code, directory)[0]
+            measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
 
     # the prediction can miss by a code, so step on until the pair brackets the target
     for _ in range(EXTRA_RUNS):
@@ -139,7 +143,7 @@ def trim(directory, supply, temperature):
             break
         for code in (low, high):
             if code not in measured:
-                measured[code] = oscillator(f"code{code}", point, code, directory)[0]
+                measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
 
     best = best_code(measured, low, high)
     print(f"nominal_freq_mhz = {nominal:.6g}")
