@@ -5,7 +5,9 @@ jitter: period jitter estimated from .noise of the threshold and the charge curr
 * and turned into time through the slope of a real ramp on c1. The threshold
 * noise is that of vo1. The charge current's noise is read from a second core
 * whose ich runs through the steering device into a fixed voltage, and weighted
-* by the capacitor's integration over one half period.
+* by the capacitor's integration over one half period. The comparator's noise is
+* its preamplifier's output noise over its low-frequency gain, with inp held
+* 4 mV above the threshold, below the upper trip point at every corner.
 
 vsupply vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
@@ -27,6 +29,10 @@ vsense ramp mid 0
 vmid mid 0 0.26
 hsense current 0 vsense 1
 
+* comparator on the second core's threshold and bias
+vcin cin vo12 dc 4m ac 1
+xcmp vdd 0 en vbp2 cin vo12 cout comparator
+
 .control
 noise v(vo1) vsupply dec 20 100k 100meg
 setplot noise2
@@ -35,6 +41,13 @@ noise v(current) vsupply dec 20 100k 100meg
 setplot noise3
 let frequency_hz = frequency
 let current_density = onoise_spectrum
+noise v(xcmp.p1, xcmp.p2) vcin dec 20 100k 100meg
+setplot noise6
+let comparator_output_v = onoise_total
+ac dec 1 100k 100k
+let gain = abs(v(xcmp.p1) - v(xcmp.p2))
+let comparator_noise = noise6.comparator_output_v / gain
+set comparator_noise_v = "$&comparator_noise"
 op
 let ich_op = 1e6 * i(vsense)
 set ich_ua = "$&ich_op"
@@ -65,13 +78,15 @@ while k < length(f)
 end
 let current_noise_uv = 1e6 * sqrt(variance)
 let threshold_noise_uv = 1e6 * noise2.sigma_v
-let total_noise_uv = sqrt(threshold_noise_uv^2 + current_noise_uv^2)
+let comparator_noise_uv = 1e6 * $comparator_noise_v
+let total_noise_uv = sqrt(threshold_noise_uv^2 + current_noise_uv^2 + comparator_noise_uv^2)
 
 * each half period holds its own crossing, so a period carries two
 let sigma_ns = 1e-3 * total_noise_uv / slope_v_per_us
 let threshold_jitter_pct = 100 * sqrt(2) * 1e-3 * threshold_noise_uv / slope_v_per_us / (2 * half_period_ns)
 let current_jitter_pct = 100 * sqrt(2) * 1e-3 * current_noise_uv / slope_v_per_us / (2 * half_period_ns)
+let comparator_jitter_pct = 100 * sqrt(2) * 1e-3 * comparator_noise_uv / slope_v_per_us / (2 * half_period_ns)
 let period_jitter_pct = 100 * sqrt(2) * sigma_ns / (2 * half_period_ns)
-print threshold_noise_uv current_noise_uv slope_v_per_us half_period_ns capacitance_pf ich_ua threshold_jitter_pct current_jitter_pct period_jitter_pct
+print threshold_noise_uv current_noise_uv comparator_noise_uv slope_v_per_us half_period_ns capacitance_pf ich_ua threshold_jitter_pct current_jitter_pct comparator_jitter_pct period_jitter_pct
 .endc
 .end
