@@ -69,10 +69,4 @@ xm17 gate2 en hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xm18 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
 xm19 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static
 
-cw_gate2 gate2 vss 5f $ wire load estimate
-cw_out out vss 4f $ wire load estimate
-cw_tail tail vss 5f $ wire load estimate
-cw_mirror mirror vss 4f $ wire load estimate
-cw_hold hold vss 2f $ wire load estimate
-
 .ends ota

@@ -12,6 +12,7 @@ LAYERS = {
     "lvtn": (125, 44), "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"met1": (68, 5)}
 
@@ -103,3 +104,100 @@ def row(x0, widths):
     for width in widths:
         edges.append(edges[-1] + width)
     return edges
+
+
+def contact_stack(cell, x, y1, y2):
+    """licon, li and mcon over a source, drain or tap region centred at x."""
+    half = 0.085
+    cell.cuts("licon", x - half, y1, x + half, y2, 0.1)
+    cell.box("li", x - half, y1, x + half, y2)
+    cell.cuts("mcon", x - half, y1, x + half, y2, 0.06)
+
+
+def poly_contact(cell, x, y):
+    """Poly pad with its contact, li and a met1 pad."""
+    cell.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cell.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def finger_row(cell, x0, y0, width, length, regions, gates, top=(), end=0.45, inner=0.5):
+    """Fingers on one diffusion, regions and gates named by net from the left.
+
+    Fingers whose net is in top join a poly bar above the diffusion with its contact
+    at the right end, the others a bar below with its contact at the left end.
+    Returns the pins (net, x, y) from which met1 may rise, and the extent.
+    """
+    widths = [end]
+    for i in range(len(gates)):
+        widths += [length, inner if i < len(gates) - 1 else end]
+    edges = row(x0, widths)
+    right = edges[-1]
+    upper = y0 + width
+    cell.box("diff", x0, y0, right, upper)
+    pins = []
+    for k, net in enumerate(regions):
+        x = (edges[2 * k] + edges[2 * k + 1]) / 2
+        contact_stack(cell, x, y0, upper)
+        pins.append((net, x, y0))
+
+    high = upper + 0.38
+    low = y0 - 0.38 - 0.33
+    up = [i for i, net in enumerate(gates) if net in top]
+    down = [i for i, net in enumerate(gates) if net not in top]
+    for i in range(len(gates)):
+        left_edge, right_edge = edges[2 * i + 1], edges[2 * i + 2]
+        if i in up:
+            cell.box("poly", left_edge, y0 - 0.13, right_edge, high + 0.33)
+        else:
+            cell.box("poly", left_edge, low, right_edge, upper + 0.13)
+    extent = [x0, y0 - 0.13, right, upper + 0.13]
+    if up:
+        pad = right + 0.6
+        cell.box("poly", edges[2 * up[0] + 1], high, pad + 0.165, high + 0.33)
+        poly_contact(cell, pad, high + 0.165)
+        pins.append((gates[up[0]], pad, high + 0.165))
+        extent[2], extent[3] = pad + 0.2, high + 0.365
+    if down:
+        pad = x0 - 0.6
+        cell.box("poly", pad - 0.165, low, edges[2 * down[-1] + 2], low + 0.33)
+        poly_contact(cell, pad, low + 0.165)
+        pins.append((gates[down[0]], pad, low + 0.165))
+        extent[0], extent[1] = pad - 0.2, low - 0.035
+    return pins, extent
+
+
+def tap(cell, x, y0, height, implant):
+    """A well or substrate tap column with its implant; returns its pin's x and y."""
+    cell.box("tap", x, y0, x + 0.41, y0 + height)
+    cell.box(implant, x - 0.13, y0 - 0.13, x + 0.54, y0 + height + 0.13)
+    contact_stack(cell, x + 0.205, y0, y0 + height)
+    return x + 0.205, y0
+
+
+def poly_resistor(cell, x0, y, width, length):
+    """res_high_po along x from x0, heads as the kit's generator draws them; returns both head centres."""
+    head = 2.08
+    start, stop = x0 + head, x0 + head + length
+    half = width / 2
+    cell.box("poly", x0, y - half, stop + head, y + half)
+    cell.box("polyres", start, y - half, stop, y + half)
+    cell.box("psdm", x0 - 0.11, y - half - 0.11, stop + head + 0.11, y + half + 0.11)
+    cell.box("npc", x0 - 0.095, y - half - 0.095, stop + head + 0.095, y + half + 0.095)
+    reach = max(half + 0.2, 0.635)
+    cell.box("rpm", x0 - 0.2, y - reach, stop + head + 0.2, y + reach)
+    centres = []
+    for inner, outer in ((start, start - 2.0), (stop, stop + 2.0)):
+        cell.box("licon", inner, y - 0.095, outer, y + 0.095)
+        li_outer = outer - 0.08 if outer < inner else outer + 0.08
+        li_inner = inner + 0.08 if outer < inner else inner - 0.08
+        cell.box("li", li_inner, y - half, li_outer, y + half)
+        cell.cuts("mcon", inner, y - 0.085, outer, y + 0.085, 0.02)
+        m1_inner = inner + 0.055 if outer < inner else inner - 0.055
+        m1_outer = outer - 0.05 if outer < inner else outer + 0.05
+        cell.box("met1", m1_inner, y - 0.2, m1_outer, y + 0.2)
+        centres.append(((inner + outer) / 2, y))
+    return centres
