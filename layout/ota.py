@@ -106,11 +106,15 @@ def draw():
     cell.box("capm", cap_x, cap_y, cap_x + cap_w, cap_y + cap_l)
     cell.box("met3", cap_x - CAP_EDGE, cap_y - CAP_EDGE, out_column + COLUMN / 2, cap_y + cap_l + CAP_EDGE)
     router.column_y["out"] += [cap_y, cap_y + cap_l]
-    cell.box("met4", cap_x + 0.2, cap_y + 0.2, cap_x + cap_w - 0.2, cap_y + cap_l - 0.2)
-    bands = max(2, int(cap_l / 8))
-    for k in range(bands):
-        y = cap_y + 1.0 + k * (cap_l - 3.0) / (bands - 1)
-        cell.cuts("via3", cap_x + 0.6, y, cap_x + cap_w - 0.6, y + 1.0, 0.1)
+
+    # Magic counts met4 over the plate as wiring on top of the capacitor itself, so the top plate
+    # is reached through a few narrow straps rather than a full sheet of met4.
+    straps = 4
+    for k in range(straps):
+        x = cap_x + 1.0 + k * (cap_w - 3.0) / (straps - 1)
+        cell.box("met4", x, cap_y + 0.4, x + 1.0, cap_y + cap_l - 0.4)
+        cell.cuts("via3", x, cap_y + 0.4, x + 1.0, cap_y + cap_l - 0.4, 0.1)
+    cell.box("met4", cap_x + 1.0, cap_y + 0.4, cap_x + cap_w - 1.0, cap_y + 1.4)
 
     # resistor bank below, xrz nearest the capacitor, then the floor string
     bank_x = 0.5
