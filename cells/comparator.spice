@@ -19,14 +19,14 @@ xmt15 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 xmt16 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp unit
 
 * input pair
-xmp1a p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 um2 a side for offset, weak inversion
-xmp1b p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp1
-xmp1c p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp1
-xmp1d p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp1
-xmp2a p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmp1a
-xmp2b p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp2
-xmp2c p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp2
-xmp2d p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger of xmp2
+xmp1a p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 15 um2 a side, weak inversion; a larger pair loads the timing capacitor with a charge that grows at 125 c
+xmp1b p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp1
+xmp1c p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp1
+xmp1d p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp1
+xmp2a p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches xmp1a
+xmp2b p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp2
+xmp2c p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp2
+xmp2d p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ finger of xmp2
 
 * preamplifier load
 xmn1 p1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
@@ -37,7 +37,7 @@ xmn4 p2 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.
 * hysteresis current
 * The steered current moves each trip point by I/gm of the pair, so the
 * hysteresis does not rest on matched loads.
-xmh hyst vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.8 of a vbp unit
+xmh hyst vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 0.6 of a vbp unit, about 13 mv of hysteresis at tt
 xms1 p1 out hyst vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ into p1 while out is low
 xms2 p2 o4 hyst vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ into p2 while out is high
 

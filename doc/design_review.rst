@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice by reading, before anything was simulated. The
 table keeps each finding that held, its severity, what was done about it, and
 the bench, test or run that covers it. R1 to R13 are from the first review,
-S1 to S4 from the second. "Not run yet" means that no bench or run covers the
-finding so far; those items are also in signoff/pending.
+S1 to S4 from the second, and T1 to T12 from the review of the first cut,
+which ran the first cut outside CI. "Not run yet" means that no bench or run
+covers the finding so far; those items are also in signoff/pending.
 
 .. list-table::
    :header-rows: 1
