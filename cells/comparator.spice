@@ -60,12 +60,4 @@ xmq1 p1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmq2 p2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ taps off
 xmq3 o3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o3 low, out low
 
-cw_tail tail vss 3f
-cw_p1 p1 vss 2f
-cw_p2 p2 vss 2f
-cw_mirror mirror vss 2f
-cw_o3 o3 vss 2f
-cw_o4 o4 vss 2f
-cw_out out vss 3f
-
 .ends comparator

@@ -103,3 +103,55 @@ def row(x0, widths):
     for width in widths:
         edges.append(edges[-1] + width)
     return edges
+
+
+class Device:
+    def __init__(self, name, drain, gate, source, body, model, width, length):
+        self.name, self.drain, self.gate, self.source, self.body = name, drain, gate, source, body
+        self.model, self.width, self.length = model, width, length
+
+    def other(self, net):
+        return self.source if net == self.drain else self.drain
+
+
+def instances(cell):
+    """Each MOS instance of the cell's schematic with its nets, model and size."""
+    found = {}
+    size = sizes(cell)
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0].lower().startswith("x") and "fet" in words[5]:
+            name = words[0].lower()
+            found[name] = Device(name, *words[1:6], *size[name])
+    return found
+
+
+def chain(devices):
+    """Nets of the diffusion regions when the devices share diffusion in this order."""
+    first = devices[0]
+    start = first.drain
+    if len(devices) > 1 and first.other(start) not in (devices[1].drain, devices[1].source):
+        start = first.source
+    nets = [start]
+    for device in devices:
+        if nets[-1] not in (device.drain, device.source):
+            raise ValueError(f"{device.name} shares no diffusion with its neighbour")
+        nets.append(device.other(nets[-1]))
+    return nets
+
+
+def poly_contact(cell, x, y, bus):
+    """Poly pad with its contact and li, and a met1 strip from it up to a met2 bus at height bus."""
+    cell.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cell.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    cell.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    cell.box("met1", x - 0.145, y, x + 0.145, bus)
+    via_down(cell, x, bus)
+
+
+def via_up(cell, x, y):
+    """met2 to a met3 spine at x."""
+    cell.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)

@@ -3,10 +3,11 @@
 import pathlib
 import sys
 
+import comparator
 import timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = {"timing": timing.draw}
+CELLS = {"timing": timing.draw, "comparator": comparator.draw}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(CELLS)
