@@ -8,8 +8,8 @@ REGION_INNER = 0.5       # source or drain between gates
 GROUP_GAP = 1.0
 TAP_GAP = 1.0
 TAP_HEIGHT = 1.0
-TAP_DROP = 0.6          # from the diffusion to the tap strip, clear of the row's implant
-PAD_RISE = 0.615         # gate pad centre above the diffusion
+TAP_DROP = 0.6           # from the diffusion to the tap strip, clear of the row's implant
+PAD_RISE = 0.615         # from the diffusion edge to the gate pad centre
 BUS = 0.6
 BUS_PITCH = 1.2
 CHANNEL_MARGIN = 0.9     # between a channel's outer bus and the diffusion or pads beside it
@@ -36,7 +36,7 @@ SPINE_ORDER = ("p1", "vss", "p2", "o3", "o4", "mirror", "out", "enb", "en", "tai
 
 
 def bus_order(nets):
-    """p1 and p2 at the two ends of a channel, so no bus lies between them."""
+    """p1 and p2 at the two ends of a channel, so that they never run side by side."""
     return sorted(nets, key=lambda net: {"p1": 0, "p2": 2}.get(net, 1))
 
 
