@@ -26,8 +26,8 @@ PORTS = ("vdd", "vss", "en", "vbp", "inp", "inn", "out")
 # A flipped row has its gates below and its sources and drains above. The pair's
 # drains meet the load gates in one channel, and the load drains meet the second
 # stage's p devices in the next, so p1, p2, o3 and mirror each join one channel to
-# its neighbour across a single short row. The p and n mirror halves are stacked
-# (o3 and mirror between them) and each inverter's devices face each other. The
+# its neighbour across a single short row. The p mirror sits over the n taps that
+# feed it, and each inverter's two devices face each other across one channel. The
 # pair is ABBAABBA with shared sources, and the loads and mirrors are paired about
 # their common source.
 ROWS = [
@@ -103,7 +103,7 @@ def clashes(below, above, order):
             gap = abs(x_low - x_high)
             if gap >= reach:
                 continue
-            if net_low == net_high and order.index(net_low) == order.index(net_high) and gap < 1e-6:
+            if net_low == net_high and gap < 1e-6:
                 continue
             if order.index(net_high) <= order.index(net_low):
                 return True
