@@ -201,3 +201,50 @@ def poly_resistor(cell, x0, y, width, length):
         cell.box("met1", m1_inner, y - 0.2, m1_outer, y + 0.2)
         centres.append(((inner + outer) / 2, y))
     return centres
+
+
+class Device:
+    def __init__(self, name, drain, gate, source, body, model, width, length):
+        self.name, self.drain, self.gate, self.source, self.body = name, drain, gate, source, body
+        self.model, self.width, self.length = model, width, length
+
+    def other(self, net):
+        return self.source if net == self.drain else self.drain
+
+
+def instances(cell):
+    """Each MOS instance of the cell's schematic with its nets, model and size."""
+    found = {}
+    size = sizes(cell)
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0].lower().startswith("x") and "fet" in words[5]:
+            name = words[0].lower()
+            found[name] = Device(name, *words[1:6], *size[name])
+    return found
+
+
+def chain(devices):
+    """Nets of the diffusion regions when the devices share diffusion in this order."""
+    first = devices[0]
+    start = first.drain
+    if len(devices) > 1 and first.other(start) not in (devices[1].drain, devices[1].source):
+        start = first.source
+    nets = [start]
+    for device in devices:
+        if nets[-1] not in (device.drain, device.source):
+            raise ValueError(f"{device.name} shares no diffusion with its neighbour")
+        nets.append(device.other(nets[-1]))
+    return nets
+
+
+def poly_contact_to_bus(cell, x, y, bus):
+    """Poly pad with its contact and li, and a met1 strip from it up to a met2 bus at height bus."""
+    poly_contact(cell, x, y)
+    cell.box("met1", x - 0.145, y, x + 0.145, bus)
+    via_down(cell, x, bus)
+
+
+def via_up(cell, x, y):
+    """met2 to a met3 spine at x."""
+    cell.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)

@@ -3,11 +3,12 @@
 import pathlib
 import sys
 
+import comparator
 import ota
 import timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = {"timing": timing.draw, "ota": ota.draw}
+CELLS = {"timing": timing.draw, "ota": ota.draw, "comparator": comparator.draw}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(CELLS)
