@@ -9,13 +9,13 @@ xmd1 vc1 dis1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmd2 vc2 dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmd1
 
 * c1 and c2, four units each
-xc1a vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 $ 0.36 pf unit, sets 1 mhz at code 52 with the wiring and the comparator inputs
-xc1b vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc1c vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc1d vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc2a vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc2b vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc2c vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc2d vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xc1a vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.37 pf unit, sets 1 mhz at code 52 with the wiring and the comparator inputs
+xc1b vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc1c vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc1d vc1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2a vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2b vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2c vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2d vc2 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 .ends
