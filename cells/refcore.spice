@@ -182,12 +182,4 @@ xran2 ran core_ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xrbo1 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrbo2 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate
-cw_vtop vtop vss 20f
-cw_vx vx vss 10f
-cw_ich ich vss 20f
-cw_vbp vbp vss 10f
-cw_d1 d1 vss 5f
-cw_rep rep vss 5f
-cw_bo2 bo2 vss 5f
 .ends

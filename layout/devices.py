@@ -201,3 +201,20 @@ def poly_resistor(cell, x0, y, width, length):
         cell.box("met1", m1_inner, y - 0.2, m1_outer, y + 0.2)
         centres.append(((inner + outer) / 2, y))
     return centres
+
+
+def instances(cell):
+    """Nets, model, width and length of each instance in the cell's schematic, in order."""
+    found = {}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", " ".join(words)))
+        found[words[0].lower()] = {
+            "nets": [net.lower() for net in words[1:model]],
+            "model": words[model][len("sky130_fd_pr__"):],
+            "size": (float(values["w"]), float(values["l"])),
+        }
+    return found

@@ -4,10 +4,11 @@ import pathlib
 import sys
 
 import ota
+import refcore
 import timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = {"timing": timing.draw, "ota": ota.draw}
+CELLS = {"timing": timing.draw, "ota": ota.draw, "refcore": refcore.draw}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(CELLS)
