@@ -33,8 +33,11 @@ def spread(masters, copies):
 
 
 def pairs(names):
-    """Fingers of one device two by two, so each pair shares its drain."""
-    return [names[k:k + 2] for k in range(0, len(names), 2)]
+    """Fingers of one device two by two, so each pair shares its drain, with an odd one in the middle."""
+    found = [names[k:k + 2] for k in range(0, len(names) - 1, 2)]
+    if len(names) % 2:
+        found.insert(len(found) // 2, names[-1:])
+    return found
 
 
 def islands(netlist, names):
@@ -50,8 +53,10 @@ def islands(netlist, names):
             last["regions"].append(source if last["regions"][-1] == drain else drain)
             last["gates"].append(gate)
             continue
+        # face the source toward the next finger when that lets them share it
         following = netlist[names[k + 1]]["nets"] if k + 1 < len(names) else []
-        left, right = (drain, source) if source in following[:1] + following[2:3] and drain not in following else (source, drain)
+        touches = set(following[0:1] + following[2:3])
+        left, right = (drain, source) if source in touches and drain not in touches else (source, drain)
         found.append({"size": size, "lvt": lvt, "regions": [left, right], "gates": [gate], "top": [gate]})
     return found
 
