@@ -161,7 +161,6 @@ def draw():
     # core array, three rows of three positions, each a master unit beside its copy, with m1 in the centre
     m2 = take(units(netlist, "xm2"))
     m2_copies = take(units(netlist, "xm2c"))
-    m2 = [name for name in m2 if name not in m2_copies]
     take(["xm1", "xm1c"])
     positions = [[m, c] for m, c in zip(m2, m2_copies)]
     positions.insert(len(positions) // 2, ["xm1", "xm1c"])
@@ -259,10 +258,10 @@ def draw():
     # device rows, nmos from the bottom, then one well over the pmos rows
     y = 0.5
     for row in n_rows:
-        y = place(cell, router, row, start, y, "n", "vss", netlist)
+        y, _ = place(cell, router, row, start, y, "n", "vss")
     well = None
     for row in p_rows:
-        y, extent = place(cell, router, row, start, y, "p", "vdd", netlist, True)
+        y, extent = place(cell, router, row, start, y, "p", "vdd")
         well = extent if well is None else [min(well[0], extent[0]), min(well[1], extent[1]), max(well[2], extent[2]), max(well[3], extent[3])]
     cell.box("nwell", well[0] - 0.5, well[1] - 0.5, well[2] + 0.5, well[3] + 0.5)
 
@@ -306,8 +305,8 @@ def draw():
     return cell
 
 
-def place(cell, router, row, start, y, kind, tap_net, netlist, extent_too=False):
-    """One row of islands and its channel; returns the next row's height."""
+def place(cell, router, row, start, y, kind, tap_net):
+    """One row of islands and its channel; returns the next row's height and this row's extent."""
     pins, extent = place_row(cell, start, y + 0.75, row, kind, tap_net)
     counts = {}
     for net, _, _ in pins:
@@ -320,7 +319,4 @@ def place(cell, router, row, start, y, kind, tap_net, netlist, extent_too=False)
             cell.box("met1", x - 0.145, pin_y, x + 0.145, pin_y + width)
         else:
             wired.append((net, x, pin_y))
-    top = router.channel(wired, extent[3])
-    if extent_too:
-        return top + ROW_GAP, extent
-    return top + ROW_GAP
+    return router.channel(wired, extent[3]) + ROW_GAP, extent
