@@ -248,3 +248,20 @@ def poly_contact_to_bus(cell, x, y, bus):
 def via_up(cell, x, y):
     """met2 to a met3 spine at x."""
     cell.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def instance_table(cell):
+    """Nets, model, width and length of each instance in the cell's schematic, in order."""
+    found = {}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", " ".join(words)))
+        found[words[0].lower()] = {
+            "nets": [net.lower() for net in words[1:model]],
+            "model": words[model][len("sky130_fd_pr__"):],
+            "size": (float(values["w"]), float(values["l"])),
+        }
+    return found

@@ -5,10 +5,11 @@ import sys
 
 import comparator
 import ota
+import refcore
 import timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = {"timing": timing.draw, "ota": ota.draw, "comparator": comparator.draw}
+CELLS = {"timing": timing.draw, "ota": ota.draw, "comparator": comparator.draw, "refcore": refcore.draw}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(CELLS)
