@@ -9,15 +9,13 @@ xrout vdd 0 vo1 vo2 0 0 vdd 0 vdd vdd 0 routpair
 vich ich_load 0 0.6
 rich ich ich_load 10k
 
-* ready and release latches set, as after a start. without this an operating
-* point can land with the release clear, and the start-up boost into vo2 then
-* moves VTH/ICH by more than a millivolt of shift does
-.nodeset v(xcore.rdq)=1.5 v(xcore.rdqb)=0 v(xcore.doneq)=1.5 v(xcore.doneqb)=0
-
 .control
 * shifts of a millivolt move VTH/ICH by parts in 1e4, below the default
-* tolerances. tighter ones than these push the operating point into its
-* transient fallback, which stops short of the loop's settled state
+* tolerances. tighter ones, or nodesets on the ready latches, push the
+* operating point into its transient fallback, which at ss_cold ends with the
+* core not started. every point must read state_min 1 and worst_error_mv near
+* loop_error_mv. a point that lands there is solved again at looser
+* tolerances
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * threshold mismatch coefficients of the kit (sw_mm_vth0, mV um), and of
@@ -52,6 +50,12 @@ foreach unit xm1 xm1c xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xm2ca xm2cb xm2cc 
   let sigma[index] = coefficient_nfet / sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
   alter @m.xcore.{$unit}.msky130_fd_pr__nfet_01v8[delvto] = old + 1m
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
@@ -76,6 +80,12 @@ foreach unit xmldo1 xmldo2 xmldo3 xmldo4 xmldo5 xmldo6 xmldo7 xmldo8 xmch1 xmch2
   let sigma[index] = coefficient_pfet / sqrt(w * l)
   alter @m.xcore.{$unit}.msky130_fd_pr__pfet_01v8[delvto] = old + 1m
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
@@ -100,6 +110,12 @@ foreach unit xmpd1 xmpc1 xmpc2 xmpc3 xmpd2
   let sigma[index] = coefficient_pfet_lvt / sqrt(w * l)
   alter @m.xcore.{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = old + 1m
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
@@ -124,6 +140,12 @@ foreach unit xmk1 xmk2
   let sigma[index] = coefficient_nfet_lvt / sqrt(w * l)
   alter @m.xcore.{$unit}.msky130_fd_pr__nfet_01v8_lvt[delvto] = old + 1m
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
@@ -143,6 +165,12 @@ end
 * ota input offset, 1 mv in series with inp
 alter voffset dc = 1m
 op
+if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+  destroy $curplot
+  option reltol=1e-4 abstol=1e-13 vntol=1e-7
+  op
+  option reltol=1e-5 abstol=1e-14 vntol=1e-8
+end
 let {$base}.ratio = v(vo1) / i(vich)
 let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
 destroy $curplot
@@ -164,6 +192,12 @@ foreach side 1 2
     let k = k + 1
   end
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
@@ -198,6 +232,12 @@ foreach string r1a r1b r0
     alter @r.xcore.{$segment}.rhead[resistance] = head * 1.01
   end
   op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
