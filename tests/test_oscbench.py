@@ -25,32 +25,65 @@ def test_prediction_scales_with_rout():
 
 def test_fast_clock_asks_for_more_units():
     table = units_table()
-    # 10% fast at code 52 needs ROUT 10% up: 247.5 units, between codes 74 and 75
-    assert oscbench.bracket(1.10, table) == (74, 75)
+    # 10% fast at code 52 needs ROUT 10% up: 247.5 units, nearest code 75
     assert oscbench.nearest_code(1.10, table) == 75
 
 
 def test_slow_clock_asks_for_fewer_units():
     table = units_table()
     # 10% slow needs 202.5 units; code 30 gives 0.99754 MHz, nearer than code 29's 1.00248
-    assert oscbench.bracket(0.90, table) == (29, 30)
     assert oscbench.nearest_code(0.90, table) == 30
 
 
-def test_bracket_at_the_ends():
+def test_half_step_at_the_nominal_code_and_the_top():
     table = units_table()
-    assert oscbench.bracket(0.5, table) == (0, 1)
-    assert oscbench.bracket(2.0, table) == (126, 127)
+    assert oscbench.half_step_pct(table, 52) == pytest.approx(50 / 225)
+    assert oscbench.half_step_pct(table, 127) == pytest.approx(50 / 300)
 
 
-@pytest.mark.parametrize("low_mhz, high_mhz, expected", [
-    (1.004, 0.998, 59),
-    (1.001, 0.995, 58),
-])
-def test_best_code_in_either_order(low_mhz, high_mhz, expected):
-    measured = {58: low_mhz, 59: high_mhz}
-    assert oscbench.best_code(measured, 58, 59) == expected
-    assert oscbench.best_code(measured, 59, 58) == expected
+@pytest.mark.parametrize("frequency, expected", [(1.002, 61), (0.998, 59)])
+def test_next_code_goes_towards_the_target(frequency, expected):
+    assert oscbench.next_code({60: frequency}, 60) == expected
+
+
+def test_next_code_stays_in_range():
+    assert oscbench.next_code({127: 1.01}, 127) == 127
+    assert oscbench.next_code({0: 0.99}, 0) == 0
+
+
+def fake_trim(monkeypatch, capsys, frequency_of_code):
+    runs = []
+
+    def oscillator(name, points, code, directory, options=()):
+        runs.append(code)
+        return [frequency_of_code(code)]
+
+    monkeypatch.setattr(oscbench, "rout_table", lambda directory: units_table())
+    monkeypatch.setattr(oscbench, "oscillator", oscillator)
+    oscbench.trim(Path("."), 1.8, 27)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return figures, runs
+
+
+def test_trim_stops_at_a_code_within_half_a_step(monkeypatch, capsys):
+    # an ideal string: code 75 is predicted and within half a step
+    figures, runs = fake_trim(monkeypatch, capsys, lambda code: 1.10 * 225 / (173 + code))
+    assert figures["best_code"] == "75"
+    assert runs == [52, 75]
+
+
+@pytest.mark.parametrize("shift", [1.004, 0.996])
+def test_trim_steps_past_a_missed_prediction(monkeypatch, capsys, shift):
+    # away from code 52 the clock is shifted by 0.4%, so the predicted code is one off
+    def frequency(code):
+        return 1.10 * 225 / (173 + code) * (1 if code == 52 else shift)
+
+    figures, runs = fake_trim(monkeypatch, capsys, frequency)
+    best = int(figures["best_code"])
+    errors = {code: abs(frequency(code) - 1) for code in range(128)}
+    assert best == min(errors, key=errors.get)
+    assert float(figures["best_error_pct"]) == pytest.approx(100 * errors[best], rel=1e-4)
+    assert len(runs) <= 4
 
 
 def test_bits_of_nominal_code():

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 CODES = 128
-STOP = "40u"
+STOP = "36u"
 # the trim row's 0.3% wants the period to a few hundredths of a percent, which the
 # default tolerance misses by about 0.1% at a 3 ns step (convergence record)
 TRIM_OPTIONS = ("reltol=1e-4",)
@@ -104,56 +104,49 @@ def nearest_code(frequency, table, reference=NOMINAL_CODE):
     return min(range(CODES), key=lambda code: abs(predicted(frequency, table, reference, code) - TARGET_MHZ))
 
 
-def bracket(frequency, table, reference=NOMINAL_CODE):
-    """The two neighbouring codes whose predicted frequencies lie either side of the target."""
-    for code in range(CODES - 1):
-        if predicted(frequency, table, reference, code + 1) <= TARGET_MHZ <= predicted(frequency, table, reference, code):
-            return code, code + 1
-    return (0, 1) if predicted(frequency, table, reference, 0) < TARGET_MHZ else (CODES - 2, CODES - 1)
-
-
 def error_pct(frequency):
     return 100 * (frequency - TARGET_MHZ) / TARGET_MHZ
 
 
-def best_code(measured, low, high):
-    """The one of two codes whose measured frequency is nearer the target."""
-    return min((low, high), key=lambda code: abs(error_pct(measured[code])))
+def half_step_pct(table, code):
+    """Half the change in frequency from this code to its neighbour on the far side, in percent."""
+    neighbour = code + 1 if code < CODES - 1 else code - 1
+    return 50 * abs(table[neighbour] / table[code] - 1)
+
+
+def next_code(measured, code):
+    """The neighbour on the side of the target: more units when the clock is fast."""
+    step = 1 if measured[code] > TARGET_MHZ else -1
+    return min(max(code + step, 0), CODES - 1)
 
 
 def trim(directory, supply, temperature):
     table = rout_table(directory)
     point = [(supply, temperature)]
     nominal = oscillator("nominal", point, NOMINAL_CODE, directory, TRIM_OPTIONS)[0]
-    low, high = bracket(nominal, table)
     measured = {NOMINAL_CODE: nominal}
-    for code in (low, high):
+    code = nearest_code(nominal, table)
+
+    # a code within half a step of the target is the best one, so the search stops there
+    for _ in range(EXTRA_RUNS):
         if code not in measured:
             measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
-
-    # the prediction can miss by a code, so step on until the pair brackets the target
-    for _ in range(EXTRA_RUNS):
-        if measured[low] >= TARGET_MHZ >= measured[high]:
+        if abs(error_pct(measured[code])) <= half_step_pct(table, code):
             break
-        if measured[high] > TARGET_MHZ and high < CODES - 1:
-            low, high = high, high + 1
-        elif measured[low] < TARGET_MHZ and low > 0:
-            low, high = low - 1, low
-        else:
+        neighbour = next_code(measured, code)
+        if neighbour in measured or neighbour == code:
             break
-        for code in (low, high):
-            if code not in measured:
-                measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
+        measured[neighbour] = oscillator(f"code{neighbour}", point, neighbour, directory, TRIM_OPTIONS)[0]
+        if abs(error_pct(measured[neighbour])) >= abs(error_pct(measured[code])):
+            break
+        code = neighbour
 
-    best = best_code(measured, low, high)
+    best = min(measured, key=lambda candidate: abs(error_pct(measured[candidate])))
     print(f"nominal_freq_mhz = {nominal:.6g}")
-    print(f"code_low = {low}")
-    print(f"code_low_freq_mhz = {measured[low]:.6g}")
-    print(f"code_high = {high}")
-    print(f"code_high_freq_mhz = {measured[high]:.6g}")
     print(f"best_code = {best}")
+    print(f"best_freq_mhz = {measured[best]:.6g}")
     print(f"best_error_pct = {abs(error_pct(measured[best])):.6g}")
-    print(f"bracketed = {int(measured[low] >= TARGET_MHZ >= measured[high])}")
+    print(f"half_step_pct = {half_step_pct(table, best):.6g}")
     print(f"transients = {len(measured)}")
 
 
