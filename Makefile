@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence latch-block mismatch trim-reach crossings
+.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence latch-block mismatch trim-reach crossings sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -72,6 +72,12 @@ trim-reach: layout
 	tools/record.sh -n trim_reach -s 10 -r 31 -a vdd=1.8 -a temp=27 osc ss_cold ff_hot
 
 # each block's shortest bench and the trimmed oscillator at the crossings
+CROSSINGS := ss_cold_rclow ff_hot_lowvdd_rchigh sf_cold_lowvdd fs_hot_highvdd
 crossings: layout
-	tools/record.sh -c benches/crossings.toml -n crossings refcore_dc ss_cold_rclow ff_hot_lowvdd_rchigh sf_cold_lowvdd fs_hot_highvdd
-	tools/record.sh -c benches/crossings.toml -n crossings_blocks ota_block ss_cold_rclow ff_hot_lowvdd_rchigh sf_cold_lowvdd fs_hot_highvdd
+	for bench in refcore_dc refcore_headroom ota_block comparator_block latch_block timing_match loop trim; do \
+	  tools/record.sh -c benches/crossings.toml -n crossings_$$bench $$bench $(CROSSINGS) || exit 1; \
+	done
+
+# contribution of each matched group to the frequency spread
+sensitivity: layout
+	tools/record.sh sensitivity tt ss_cold ff_hot

@@ -231,3 +231,85 @@ beside the array at its mid-height, where equal side routes from the upper and
 lower buses reach them, and the tracks were narrowed from 3 to 0.5 um.
 Extraction then gave 67.9 and 68.8 fF, and timing_match 0.04 to 0.12% at the
 three corners.
+
+Latch falling back in the simulator
+-----------------------------------
+
+At tt with trap at a 0.75 ns maximum step, the nominal oscillator gave one
+period of 454.6 ns at 29.9 us (convergence bench). With the latch's nodes
+saved, the latch had set normally, the discharge started 23 ns later, and in
+the single 0.59 ns step in which set fell, Q went from 1.80 to 0.34 V and Qb
+from 0 to 1.45 V with nothing driving them. In the latch alone at a 10 ps step
+(latch_block) the same edge moved Qb by only 48 mV, through charge shared from
+the inner node of its pull-up stack. The stacks were reordered so that the
+feedback device sits at each output, which removes that coupling, but with the
+second comparator the same jump came back at a 3 ns step: within one step the
+latch went from a clean state to its metastable point (Q 0.91 V, Qb 0.91 V),
+rang there for 140 ns and fell the wrong way, a clock period of 589.5 ns.
+
+The cause is ngspice's charge tolerance. With the default chgtol of 1e-14 C
+the truncation error of nodes holding a few femtocoulombs does not limit the
+step, so a bistable stage can be solved almost as a DC problem and land on any
+of its solutions. All benches now run with chgtol=1e-16, and the same deck
+then ran without the jump at 3 ns (24 695 points against 20 661). The runts of
+design review T2 (25 to 44 ns) match this mechanism in length, since the
+discharge delay is 24 ns at tt and 42 ns at ss_cold (latch_block).
+
+Integration method and step
+---------------------------
+
+The convergence bench ran the whole oscillator at tt, nominal code, over 40 us
+(trap, schematic core and drawn timing) and averaged the last 20 periods.
+
+=============================  ==========  ========  =========
+Setting                        Period ns   IDD uA    Points
+=============================  ==========  ========  =========
+chgtol 1e-14, 3 ns             1159.69     18.224    13 741
+chgtol 1e-14, 1.5 ns           1161.24     18.209    26 947
+chgtol 1e-14, 0.75 ns          1161.57     18.215    53 538
+chgtol 1e-16, 3 ns             1160.57     18.218    16 089
+chgtol 1e-16, 1.5 ns           1160.93     18.212    29 140
+chgtol 1e-16, 0.75 ns          1161.93     18.219    55 569
+chgtol 1e-16, reltol 1e-4      1162.42     18.200    35 382
+=============================  ==========  ========  =========
+
+The two finest runs agree within 0.03%. At 3 ns with chgtol 1e-16 the period
+reads 0.12% short and the supply current within 0.01%; with reltol 1e-4 at
+3 ns it reads within 0.04% and 0.1%. The benches use trap, a 3 ns maximum step
+and chgtol 1e-16, whose 0.12% is small against the limits of every row
+except the trim resolution, and the trim search adds reltol 1e-4. With the
+first cut's cells, trap at 3, 1.5 and 0.75 ns had agreed within 0.01%, and
+gear at 3 ns read 0.15% short (convergence record).
+
+Drift from the comparator's input capacitance
+---------------------------------------------
+
+With the second comparator cut in place the drift bench gave -4.3% at 125 C
+and -1.1% at -40 C at tt, a bow that no KP removes. The comparator's 60 um2
+input pair is strongly inverted while its capacitor starts from 0 V, and the
+charge it takes from 0 to 0.52 V, as an equivalent capacitance, rose from
+95 fF at 27 C to 150 fF at 125 C (comparator_block, tt), 3.6% of the timing
+capacitance. The pair was cut to 15 um2 a side, which gives 26 and 40 fF, and
+the hysteresis current to 0.6 of a vbp unit to keep about 13 mV. The offset
+rose from 3.4 to 4.4 mV sigma (10 samples at tt, seed 11).
+
+Untrimmed spread
+----------------
+
+The spread row cannot be met at the kit's corners (design review R11). Three
+attempts were recorded.
+
+1. Centring. The timing capacitors were re-centred so that the nominal code
+   gives 1.0007 MHz at tt, where ss_cold and ff_hot read 0.7816 and
+   1.2087 MHz, -21.8% and +20.9% (osc, the three corners, schematic core and
+   drawn timing). The two ends are nearly symmetric, so no other centring
+   does better than about 21.4%.
+2. The mismatch cut. The core, OTA and comparator were resized for matching,
+   and the sensitivity runs put the frequency sigma at 0.99%, 1.19% and 0.82%
+   at tt, ss_cold and ff_hot, against about 4 to 6% for the first cut. The
+   untrimmed error of the worst part is then about three sigma beyond the
+   corner figures above.
+3. A non-MIM capacitance that grows at the fast corner. The 60 um2 comparator
+   pair narrowed the ratio of the ff_hot and ss_cold frequencies from 1.72 to
+   1.55, but only because its gate charge grows with temperature, which cost
+   3.6% of drift at 125 C; it was cut (previous entry).
