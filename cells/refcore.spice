@@ -30,10 +30,10 @@ xm1 vtop vtop vo1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 xm1c c1 vtop vo1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmk1 d1 vtop c1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so vgs stays below vgs(m1)
 xmpd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc1 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.65 units set kp, fitted on the drift bench
+xmpc1 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.58 units set kp, fitted on the drift bench
 xmpc2 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc3 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
-xmpc4 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.15 unit, the fine step of the fit
+xmpc4 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.075 unit, the fine step of the fit
 
 * branch 2, r1b and r0
 xr1b1 vtop r1b1 vss sky130_fd_pr__res_high_po w=1 l=460

@@ -136,3 +136,92 @@ covers the finding so far; those items are also in signoff/pending.
      - power_up_ramp row (rampstart bench): whole oscillator with en tied to
        a 1 ms supply ramp, at tt and ss_cold; ff_hot is outside CI for time
        and listed in signoff/pending
+   * - T1
+     - Dead clock at ss_cold under mismatch: the core held at 60% of its
+       current by the start-up clamp, whose release node sat at an inverter's
+       threshold
+     - High
+     - Start-up boost of 0.2 uA into vo2 until a latch is set a fixed delay
+       after ready, so the loop settles from above its operating point; ready
+       waits for the release (design notes, Core held below its operating
+       point)
+     - startup_every_sample row (osc.settle_us at most 50 us in every spread
+       sample at every corner); refcore_offset with forced OTA offsets of -6
+       to +6 mV at three corners and corestart with 16 samples of seeds 11 and
+       12 at ss_cold and ff_hot (refcore_startup record). The recorded run of
+       20 samples with another seed (make mismatch) is not run yet
+   * - T2
+     - Runt pulses of 25 to 44 ns on the clock
+     - High
+     - Found to be the latch jumping to its metastable point within one
+       simulator step; chgtol=1e-16 for every run, the latch's pull-up stacks
+       reordered, hysteresis in the comparators (design notes, Latch falling
+       back in the simulator)
+     - clock_integrity row (osc.min_pulse_pct at least 40% in every spread
+       sample at every corner), with tests of the shortest-pulse figure;
+       latch_block. make mismatch is not run yet
+   * - T3
+     - Untrimmed spread of 4 to 6% sigma
+     - High
+     - Core, OTA and comparator resized by the mismatch budget
+     - sensitivity bench and mismatch_budget record: 0.99%, 1.19% and 0.82%
+       at tt, ss_cold and ff_hot with the 3.4 mV comparator, over the 1% rule
+       at ss_cold; listed in signoff/pending. make mismatch is not run yet
+   * - T4
+     - Comparator hysteresis too small to survive mismatch
+     - High
+     - A current steered by the output into the preamplifier node that
+       holds the state, about 13 mV at tt; not a cross-coupled load as the
+       specification describes, listed in signoff/pending
+     - comparator_block with 20 samples at each corner (make
+       comparator-block, second cut) and comparator.toml's row over 10 samples
+       of the drawn cell; drift row with KP refitted
+   * - T5
+     - The trim cannot reach every part at the stacked corners
+     - Medium
+     - Mismatch cut of T3; the share out of reach is to be counted
+     - trim_reach row (8 codes of margin at tt over the spread samples). make
+       trim-reach at ss and ff is not run yet
+   * - T6
+     - Crossings not run
+     - Medium
+     - None yet
+     - make crossings (benches/crossings.toml), not run yet
+   * - T7
+     - Jitter estimate left out the comparator and the charge current
+     - Low
+     - Both added to the jitter bench, each printed
+     - jitter row (stretch), estimate from .noise
+   * - T8
+     - Period depends on the integration method at the trim row's level
+     - Medium
+     - trap, 3 ns, chgtol=1e-16, and reltol 1e-4 in the trim search, chosen
+       on the convergence runs (design notes, Integration method and step)
+     - make convergence; the table in the design notes
+   * - T9
+     - CI time does not close once the core is drawn
+     - Medium
+     - Trim search stops within half a step (two or three transients),
+       command-bench transients cut to 36 us
+     - per-bench times of the final CI run in the README
+   * - T10
+     - OTA offset rule and its cost in phase margin
+     - Medium
+     - 200 um2 lvt pair, long mirror; loop bench combines voltage and current
+       injection
+     - loop row at every corner with the real OTA inputs; ota_mismatch record
+       (0.97 to 0.99 mV over 20 samples a corner); ota.toml's phase margin row
+       on the drawn cell
+   * - T11
+     - M1C and M2C in weak inversion, M1 against M2 missing from the budget
+     - Medium
+     - M1, M1C 40 um2 and M2, M2C eight such units
+     - mismatch_budget record: M1 against M2 0.18 to 0.23%, over its 0.15%
+       line, and M1C, M2C 0.15 to 0.16%
+   * - T12
+     - MPD1 short of headroom at the cold crossing with a high code
+     - Medium
+     - VGS(MK1) within 0.1 V of VGS(M1)
+     - refcore_headroom at ss, -40 C, 1.6 V, res and cap low: MK1's margin 25,
+       8 and -8 mV at codes 105, 112 and 120; listed in signoff/pending. The
+       osc and supply benches there are not run yet

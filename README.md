@@ -9,8 +9,12 @@ has a 7-bit trim of identical res_high_po units; a SAR calibration engine,
 still to be built, will set it to within 0.5% of 1 MHz by counting clock
 cycles against a reference clock.
 
-The whole oscillator exists as first-cut transistor schematics. The engine,
-its real-number model and the layout are not built yet (see signoff/pending).
+The whole oscillator runs at transistor level over corners and mismatch. The
+reference core, the OTA, the comparator and the timing cell are drawn by a
+klayout.db script, each passes DRC and LVS in its own configuration, and every
+whole-oscillator row runs on their extracted netlists; routpair and the latch
+stay schematic with estimated wire loads. The engine and its real-number model
+are not built yet (see signoff/pending).
 
 ## Block diagram
 
@@ -26,12 +30,12 @@ its real-number model and the layout are not built yet (see signoff/pending).
 
 | Block | File | Contents |
 |---|---|---|
-| refcore | cells/refcore.spice | pass device MLDO, M1 and M2 (1:8), copies M1C and M2C with lvt cascodes, R1a, R1b, R0, PMOS diodes MPD1 and MPD2 (vbp), charge-current copies into ich, start-up, latched ready, power-down |
+| refcore | cells/refcore.spice, layout/refcore.py | pass device MLDO, M1 and M2 (1:8), copies M1C and M2C with lvt cascodes, R1a, R1b, R0, PMOS diodes MPD1 and MPD2 (vbp), charge-current copies into ich, start-up boost into vo2 with a latched release, latched ready, power-down |
 | routpair | cells/routpair.spice | ROUT1 and ROUT2, 300 units each, 173 fixed; written by cells/gen_routpair.py |
-| ota | cells/ota.spice | two-stage Miller OTA with lvt input pair, bias floor and start-up hold |
-| comparator | cells/comparator.spice | lvt input pair, mirror second stage, output inverter |
-| timing | cells/timing.spice | C1 and C2 (four cap_mim_m3_1 units each), lvt steering pair in its own n-well, discharge switches |
-| latch | cells/latch.spice | NOR SR latch, enable and ready gating, phase drivers, clock buffer |
+| ota | cells/ota.spice, layout/ota.py | two-stage Miller OTA with a 200 um2 lvt input pair, bias floor and start-up hold |
+| comparator | cells/comparator.spice, layout/comparator.py | lvt preamplifier, hysteresis current steered by the output, mirror second stage, output inverters |
+| timing | cells/timing.spice, layout/timing.py | C1 and C2 (four cap_mim_m3_1 units each, common centroid with dummies), lvt steering pair in its own n-well, discharge switches |
+| latch | cells/latch.spice | NOR SR latch, enable and ready gating, phase drivers, delayed discharge drives, clock buffer |
 | spreadtrim | cells/spreadtrim.spice | top level, two comparators |
 
 | Port | Direction | Function |
@@ -90,23 +94,33 @@ capacitor returned to vss) was caught: the loop row fails with it.
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off; SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending.
+ngspice, KLayout, Magic and netgen and the SKY130 kit under PDK_ROOT. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim` | whole oscillator at typical, nominal code; prints frequency and supply current |
-| `make test` | what CI runs before signoff: the measurement scripts' tests and the generated netlist check |
-| `.ci/run` | installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make routpair-dc`, `make disable`, `make ota-block`, `make comparator-block` | block runs whose output is kept in doc/records |
+| `make sim` | draws the cells, then the whole oscillator at typical, nominal code; prints frequency and supply current |
+| `make test` | makes its own venv with pytest under build/, then the measurement scripts' tests and the generated netlist check |
+| `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
+| `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make routpair-dc`, `make refcore-dc`, `make disable`, `make ota-block`, `make comparator-block`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
+| `make mismatch`, `make trim-reach`, `make crossings` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, and the crossings (benches/crossings.toml) |
 | `make lock` | copies the locked limits from the shared lock folder |
 
 Benches are plain ngspice decks in benches/. The trim, drift and supply
 benches are commands (tools/oscbench.py) that simulate through signoff's
 header and netlist, because each picks trim codes from a routpair DC table
-and a first oscillator run. Clock figures come from tools/oscmeasure.py,
-tested in tests/.
+and a first oscillator run. Clock figures, including the shortest pulse and
+the code each part needs, come from tools/oscmeasure.py, tested in tests/.
+Every simulation runs trap with a 3 ns maximum step and chgtol=1e-16, chosen
+on the convergence runs in doc/design_notes.rst.
 
-Design notes are in doc/design_notes.rst and the review table in
-doc/design_review.rst.
+Each drawn cell has its own configuration (signoff/refcore.toml, ota.toml,
+comparator.toml, timing.toml) with the three corners, one row on that block,
+DRC in KLayout and Magic, LVS in netgen and a capacitance-only extraction. The
+planted layout fault (tests/faults/discharge_source_on_ich.patch) is in
+timing.toml.
+
+Design notes are in doc/design_notes.rst, the review table in
+doc/design_review.rst, and the block records in doc/records.
