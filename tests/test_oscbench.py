@@ -54,7 +54,7 @@ def test_next_code_stays_in_range():
 def fake_trim(monkeypatch, capsys, frequency_of_code):
     runs = []
 
-    def oscillator(name, points, code, directory, options=()):
+    def oscillator(name, points, code, directory, options=(), stop=oscbench.STOP):
         runs.append(code)
         return [frequency_of_code(code)]
 
@@ -84,6 +84,32 @@ def test_trim_steps_past_a_missed_prediction(monkeypatch, capsys, shift):
     assert best == min(errors, key=errors.get)
     assert float(figures["best_error_pct"]) == pytest.approx(100 * errors[best], rel=1e-4)
     assert len(runs) <= 4
+
+
+def delayed_clock(units_at_1mhz, delay_share):
+    """Period that is partly fixed: the share of 1 us at the target that does not scale with ROUT."""
+    def frequency(code):
+        return 1 / (delay_share + (1 - delay_share) * (173 + code) / units_at_1mhz)
+    return frequency
+
+
+@pytest.mark.parametrize("units_at_1mhz, expected", [(293.4, 120), (180.6, 8)])
+def test_secant_lands_on_the_code_of_a_line(units_at_1mhz, expected):
+    table = units_table()
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    measured = {52: frequency(52), 110: frequency(110)}
+    assert oscbench.secant_code(measured, table, 110, 52) == expected
+    assert oscbench.secant_code(measured, table, 52, 110) == expected
+
+
+@pytest.mark.parametrize("units_at_1mhz", [293.4, 180.6])
+def test_trim_with_a_fixed_delay_needs_three_runs(monkeypatch, capsys, units_at_1mhz):
+    # a 4% fixed share puts the one-run prediction about three codes off at either end
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    figures, runs = fake_trim(monkeypatch, capsys, frequency)
+    errors = {code: abs(frequency(code) - 1) for code in range(128)}
+    assert int(figures["best_code"]) == min(errors, key=errors.get)
+    assert len(runs) <= 3
 
 
 def test_bits_of_nominal_code():

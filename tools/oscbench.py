@@ -16,6 +16,9 @@ NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 CODES = 128
 STOP = "36u"
+# the nominal code runs near 0.7 MHz at the slow corner, where 36 us holds too few
+# periods for the settling check
+STOP_NOMINAL = "44u"
 # the trim row's 0.3% wants the period to a few hundredths of a percent, which the
 # default tolerance misses by about 0.1% at a 3 ns step (convergence record)
 TRIM_OPTIONS = ("reltol=1e-4",)
@@ -76,7 +79,7 @@ def parse_table(text):
     return table
 
 
-def oscillator(name, points, code, directory, options=()):
+def oscillator(name, points, code, directory, options=(), stop=STOP):
     """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
     lines = header_lines(f"{name} at code {code}")
     lines += [f".option {option}" for option in options]
@@ -85,7 +88,7 @@ def oscillator(name, points, code, directory, options=()):
               "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch"]
     for index, (supply, temperature) in enumerate(points):
         lines += [f"alterparam supply={supply}", "reset", f"option temp={temperature}",
-                  f"tran 1n {STOP} 0 3n", f"wrdata {name}_{index}.txt v(clk) v(en) i(vmeas)", "destroy all"]
+                  f"tran 1n {stop} 0 3n", f"wrdata {name}_{index}.txt v(clk) v(en) i(vmeas)", "destroy all"]
     lines += [".endc", ".end"]
     simulate(name, lines, directory)
     frequencies = []
@@ -120,10 +123,21 @@ def next_code(measured, code):
     return min(max(code + step, 0), CODES - 1)
 
 
+def secant_code(measured, table, code, other):
+    """Code at the target on the line through two measured periods against ROUT."""
+    rout_a, rout_b = table[code], table[other]
+    period_a, period_b = 1 / measured[code], 1 / measured[other]
+    if rout_a == rout_b or period_a == period_b:
+        return next_code(measured, code)
+    slope = (period_a - period_b) / (rout_a - rout_b)
+    rout = rout_a + (1 / TARGET_MHZ - period_a) / slope
+    return min(range(CODES), key=lambda candidate: abs(table[candidate] - rout))
+
+
 def trim(directory, supply, temperature):
     table = rout_table(directory)
     point = [(supply, temperature)]
-    nominal = oscillator("nominal", point, NOMINAL_CODE, directory, TRIM_OPTIONS)[0]
+    nominal = oscillator("nominal", point, NOMINAL_CODE, directory, TRIM_OPTIONS, STOP_NOMINAL)[0]
     measured = {NOMINAL_CODE: nominal}
     code = nearest_code(nominal, table)
 
@@ -133,7 +147,12 @@ def trim(directory, supply, temperature):
             measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
         if abs(error_pct(measured[code])) <= half_step_pct(table, code):
             break
-        neighbour = next_code(measured, code)
+        # the comparator delay is a part of the period that does not scale with ROUT
+        previous = min((other for other in measured if other != code),
+                       key=lambda other: abs(error_pct(measured[other])))
+        neighbour = secant_code(measured, table, code, previous)
+        if neighbour in measured:
+            neighbour = next_code(measured, code)
         if neighbour in measured or neighbour == code:
             break
         measured[neighbour] = oscillator(f"code{neighbour}", point, neighbour, directory, TRIM_OPTIONS)[0]
@@ -153,7 +172,8 @@ def trim(directory, supply, temperature):
 def calibrated_code(directory, temperature_at_trim=27, supply_at_trim=1.8):
     """The code nearest 1 MHz at 1.8 V and 27 C for this process corner, from the nominal run and ROUT."""
     table = rout_table(directory)
-    nominal = oscillator("calibration", [(supply_at_trim, temperature_at_trim)], NOMINAL_CODE, directory)[0]
+    nominal = oscillator("calibration", [(supply_at_trim, temperature_at_trim)], NOMINAL_CODE, directory,
+                         stop=STOP_NOMINAL)[0]
     code = nearest_code(nominal, table)
     print(f"calibration_freq_mhz = {nominal:.6g}")
     print(f"code = {code}")
