@@ -313,3 +313,39 @@ attempts were recorded.
    pair narrowed the ratio of the ff_hot and ss_cold frequencies from 1.72 to
    1.55, but only because its gate charge grows with temperature, which cost
    3.6% of drift at 125 C; it was cut (previous entry).
+
+Command benches at the slow corner
+----------------------------------
+
+With the command benches' runs cut to 36 us, the trim, drift and supply
+benches stopped at ss_cold in the first CI run on the extracted core: the
+nominal-code run at ss, 1.8 V and 27 C ran at about 0.78 MHz and held 25
+rising edges after en, one short of the 20 final periods and the settling
+check. The run at the nominal code now lasts 44 us, which holds 27 periods
+at the 0.7 MHz end of the function row after a 5 us start. The runs at a
+chosen code stay at 36 us, because they are near 1 MHz. With the change the
+ss_cold drift and supply benches gave 1.87% and 0.44% (extracted core).
+
+Trim search at the fast corner
+------------------------------
+
+In the same CI run the trim bench at ff_hot needed five transients (nominal
+code, then 117, 118, 119 and 120) and was stopped after 26 minutes. The code
+predicted from the nominal run assumes that the period scales with ROUT, but
+the comparator delay and the discharge time do not, so at 1.29 MHz the
+prediction fell about three codes short and the search then moved one code
+a run. The search now takes its next code from a straight line through the
+two measured periods against ROUT, which lands within a code of the target
+on the third run (tests of the trim bench with a 4% fixed share of the
+period at both ends of the range).
+
+Miller fault on the drawn OTA
+-----------------------------
+
+Once the OTA was drawn, the planted Miller fault, a patch of the schematic
+that returns the compensation capacitor to vss, was no longer caught: the
+whole-oscillator benches simulate the extracted OTA, so the patched
+schematic never reached the loop bench. The fault is now a slip in the
+layout script. The met3 bottom plate stops at the capacitor's edge instead
+of running to the out column, so the OTA is left uncompensated. The loop
+bench at tt then reads a phase margin of -174 degrees.

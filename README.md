@@ -88,8 +88,9 @@ run's files (tools/benchtimes.py); the whole run took 19.5 minutes on 8 cores.
 | supply | 3 | 257 | 750 |
 | trim | 3 | 262 | 593 |
 
-The planted fault (tests/faults/miller_plate_open.patch, the OTA's Miller
-capacitor returned to vss) was caught: the loop row fails with it.
+The planted circuit fault (tests/faults/miller_plate_open.patch, the OTA's
+Miller capacitor plate drawn short of the output so that it is left open) is
+built by `make layout` in a copy of the project; the loop row fails with it.
 
 ## Tools and commands
 
