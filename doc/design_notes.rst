@@ -296,7 +296,7 @@ rose from 3.4 to 4.4 mV sigma (10 samples at tt, seed 11).
 Untrimmed spread
 ----------------
 
-The spread row cannot be met at the kit's corners (design review R11). Three
+The spread row cannot be met at the kit's corners (design review R11). Four
 attempts were recorded.
 
 1. Centring. The timing capacitors were re-centred so that the nominal code
@@ -313,3 +313,52 @@ attempts were recorded.
    pair narrowed the ratio of the ff_hot and ss_cold frequencies from 1.72 to
    1.55, but only because its gate charge grows with temperature, which cost
    3.6% of drift at 125 C; it was cut (previous entry).
+4. Larger KL and KP copies, which halve their two lines of the mismatch
+   budget (next entry).
+
+KL and KP copy area
+-------------------
+
+The sensitivity runs put the KL copy (MLDO against MCH) at 0.44 to 0.78% of
+frequency and the KP copy (MPD1 against MPC) at 0.43 to 0.61%, each against a
+0.3% line, and the total at 1.19% at ss_cold. Both lines are set by unit area,
+so every unit was given four times the area at the same W/L: MLDO and MCH
+units w=4 l=16, MPD1 and MPC units w=8 l=24. The kit's models for
+pfet_01v8_lvt stop at l=20.2, so each KP unit is two pairs of w=4 l=12 in
+series, the half unit one pair and the fine step two pairs of w=0.42 l=17. One
+w=8 l=12 pair a unit, tried first, falls in the kit's next width bin; it took
+9 mV more VSG on MPD1 and so 9 mV of MK1's margin at every code
+(refcore_headroom, ss_cold, schematic).
+
+Each line halved (sensitivity, tt, ss_cold and ff_hot, schematic): KL 0.30,
+0.39 and 0.22%, KP 0.27, 0.31 and 0.22%. With the comparator and passives
+lines of the budget record the estimated frequency sigma falls from 0.99, 1.19
+and 0.82% to 0.72, 0.83 and 0.63%, and refcore_dc over 30 samples of seed 21
+(schematic) reads a VTH/ICH sigma of 0.46, 0.54 and 0.47% against 0.87, 1.07
+and 0.70% (kcopies_mismatch record).
+
+The KL part fails the loop. Thirteen units of four times the gate area put
+about four times the core's capacitance on vx, the OTA's output, and the phase
+margin fell from 66.1, 78.0 and 55.7 to 33.0, 47.0 and 21.5 degrees (loop,
+tt, ss_cold and ff_hot, schematic). On scratch copies, KL at twice the area
+still read 41.4 degrees at ff_hot, and twice the OTA's second-stage current
+35.1. Twice the Miller capacitor's area restored 64.4, 75.2 and 55.2 degrees,
+but the core then became ready 20.5 to 24.7 us after enable at ss_cold instead
+of 7 to 9 us (corestart, ss_cold, 10 samples of seed 31, schematic) and the
+clock settled in 29.3 against 12.5 us (osc, ss_cold, schematic). The KL units
+stay w=2 l=8 until the OTA is compensated for the larger load.
+
+The KP part alone is in cells/refcore.spice. The loop and VTH are as before,
+every corestart sample started (ss_cold and tt, 10 samples of seed 31,
+schematic), MK1's margin is 2 mV smaller at every code, and the drawn refcore
+passes DRC and LVS with its VTH row within 0.01 mV of before (signoff run
+signoff/refcore.toml, extracted). It alone lowers the estimate to 0.88, 1.07
+and 0.73%, still over 1% at ss_cold. ICH moves by -0.69, -0.38 and -1.04% at
+tt, ss_cold and ff_hot (refcore_dc, schematic), most likely because the series
+pairs show less channel-length modulation at the copies' larger VSD (not
+separated out), so KP needs refitting on the drift bench. The clock at code 52
+reads 1.0646 against 1.0723 MHz at tt on the schematic and 0.9901 against
+0.9961 MHz with the extracted layouts of the drawn cells (osc, tt), 0.6 to
+0.7% lower. Its settling after enable rose from 3.6 to 8.1 us at tt and from
+9.0 to 12.5 us at ss_cold (osc, schematic); d1 now carries four times the
+gate area, which is the likely cause.
