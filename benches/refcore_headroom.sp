@@ -29,8 +29,8 @@ let vsd_mpd1 = v(vdd) - v(xcore.d1)
 let vsd_mpc = v(vdd) - v(ich)
 let margin_mk1 = vds_mk1 - @m.xcore.xmk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_m1c = vds_m1c - @m.xcore.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_mpd1 = vsd_mpd1 - abs(@m.xcore.xmpd1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_mpc = vsd_mpc - abs(@m.xcore.xmpc1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_mpd1 = vsd_mpd1 - abs(@m.xcore.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_mpc = vsd_mpc - abs(@m.xcore.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_mch = v(vdd) - v(ich) - abs(@m.xcore.xmch1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mldo = v(vdd) - v(vtop) - abs(@m.xcore.xmldo1.msky130_fd_pr__pfet_01v8[vdsat])
 print vtop_v vgs_m1 vgs_mk1 vds_m1c vds_mk1 vsd_mpd1 margin_mk1 margin_m1c margin_mpd1 margin_mpc margin_mch margin_mldo

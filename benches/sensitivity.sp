@@ -33,8 +33,8 @@ let ratio0 = v(vo1) / i(vich)
 let vth_v = v(vo1)
 let ich_ua = 1e6 * i(vich)
 let loop_error_mv = 1e3 * (v(vo1) - v(vo2))
-let sens = vector(48) * 0
-let sigma = vector(48) * 0
+let sens = vector(38) * 0
+let sigma = vector(38) * 0
 let worst_error_mv = abs(loop_error_mv)
 let state_min = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
 let ratio = 0
@@ -102,9 +102,8 @@ foreach unit xmldo1 xmldo2 xmldo3 xmldo4 xmldo5 xmldo6 xmldo7 xmldo8 xmch1 xmch2
   let index = index + 1
 end
 
-* pfet_01v8_lvt, mpd1, mpc, then mpd2. mpd1 and mpc units are pairs in series
-* (four devices, two for the half unit), shifted one device at a time
-foreach unit xmpd1a xmpd1b xmpd1c xmpd1d xmpc1a xmpc1b xmpc1c xmpc1d xmpc2a xmpc2b xmpc2c xmpc2d xmpc3a xmpc3b xmpd2
+* pfet_01v8_lvt, mpd1, mpc, then mpd2
+foreach unit xmpd1 xmpc1 xmpc2 xmpc3 xmpd2
   let old = @m.xcore.{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
   let w = 1e6 * @m.xcore.{$unit}.msky130_fd_pr__pfet_01v8_lvt[w]
   let l = 1e6 * @m.xcore.{$unit}.msky130_fd_pr__pfet_01v8_lvt[l]
@@ -280,23 +279,23 @@ let mldo_sens = mean(sens[18,25]) * 8
 let mldo_share = sqrt(mean(share[18,25]^2) * 8)
 let mch_sens = mean(sens[26,30]) * 5
 let mch_share = sqrt(mean(share[26,30]^2) * 5)
-let mpd1_sens = mean(sens[31,34]) * 4
-let mpd1_share = sqrt(mean(share[31,34]^2) * 4)
-let mpc_sens = mean(sens[35,44]) * 10
-let mpc_share = sqrt(mean(share[35,44]^2) * 10)
-let mpd2_sens = sens[45]
-let mpd2_share = share[45]
-let mk1_sens = sens[46]
-let mk1_share = share[46]
-let mk2_sens = sens[47]
-let mk2_share = share[47]
+let mpd1_sens = sens[31]
+let mpd1_share = share[31]
+let mpc_sens = mean(sens[32,34]) * 3
+let mpc_share = sqrt(mean(share[32,34]^2) * 3)
+let mpd2_sens = sens[35]
+let mpd2_share = share[35]
+let mk1_sens = sens[36]
+let mk1_share = share[36]
+let mk2_sens = sens[37]
+let mk2_share = share[37]
 let m1_sigma_mv = sigma[0]
 let m2_unit_sigma_mv = sigma[2]
 let mldo_unit_sigma_mv = sigma[18]
-let mpd1_sigma_mv = sigma[31] / 2
-let mpc_unit_sigma_mv = sigma[35] / 2
-let mpc_half_sigma_mv = sigma[43] / sqrt(2)
-let mk_sigma_mv = sigma[46]
+let mpd1_sigma_mv = sigma[31]
+let mpc_unit_sigma_mv = sigma[32]
+let mpc_half_sigma_mv = sigma[34]
+let mk_sigma_mv = sigma[36]
 let pair_share = sqrt(m1_share^2 + m2_share^2)
 let copy_share = sqrt(m1c_share^2 + m2c_share^2)
 let kl_share = sqrt(mldo_share^2 + mch_share^2)

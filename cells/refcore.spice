@@ -29,24 +29,11 @@ xm1 vtop vtop vo1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 * ptat copy of m1, k = 1
 xm1c c1 vtop vo1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmk1 d1 vtop c1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so vgs stays below vgs(m1)
-xmpd1a pd1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a unit is two pairs of w=4 l=12 in series (w=8 l=24), as the kit's models stop at l=20
-xmpd1b d1 d1 pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpd1c d1 d1 pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpd1d pd1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc1a pc1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.58 units set kp, fitted on the drift bench
-xmpc1b ich d1 pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc1c ich d1 pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc1d pc1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc2a pc2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc2b ich d1 pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc2c ich d1 pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc2d pc2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc3a pc3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, one pair in series
-xmpc3b ich d1 pc3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc4a pc4 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.075 unit, the fine step of the fit
-xmpc4b ich d1 pc4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmpc4c ich d1 pc4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmpc4d pc4 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc1 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.58 units set kp, fitted on the drift bench
+xmpc2 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc3 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
+xmpc4 ich d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.075 unit, the fine step of the fit
 
 * branch 2, r1b and r0
 xr1b1 vtop r1b1 vss sky130_fd_pr__res_high_po w=1 l=460

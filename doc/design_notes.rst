@@ -314,7 +314,8 @@ attempts were recorded.
    1.55, but only because its gate charge grows with temperature, which cost
    3.6% of drift at 125 C; it was cut (previous entry).
 4. Larger KL and KP copies, which halve their two lines of the mismatch
-   budget (KL and KP copy area, below).
+   budget but were not kept, because the KL part fails the loop and the KP
+   part the drift at ff_hot (KL and KP copy area, below).
 
 Command benches at the slow corner
 ----------------------------------
@@ -384,17 +385,23 @@ of 7 to 9 us (corestart, ss_cold, 10 samples of seed 31, schematic) and the
 clock settled in 29.3 against 12.5 us (osc, ss_cold, schematic). The KL units
 stay w=2 l=8 until the OTA is compensated for the larger load.
 
-The KP part alone is in cells/refcore.spice. The loop and VTH are as before,
-every corestart sample started (ss_cold and tt, 10 samples of seed 31,
-schematic), MK1's margin is 2 mV smaller at every code, and the drawn refcore
-passes DRC and LVS with its VTH row within 0.01 mV of before (signoff run
+The KP part alone was tried next. The loop and VTH are as before, every
+corestart sample started (ss_cold and tt, 10 samples of seed 31, schematic),
+MK1's margin is 2 mV smaller at every code, and the drawn refcore passed DRC
+and LVS with its VTH row within 0.01 mV of before (signoff run
 signoff/refcore.toml, extracted). It alone lowers the estimate to 0.88, 1.07
 and 0.73%, still over 1% at ss_cold. ICH moves by -0.69, -0.38 and -1.04% at
 tt, ss_cold and ff_hot (refcore_dc, schematic), most likely because the series
 pairs show less channel-length modulation at the copies' larger VSD (not
-separated out), so KP needs refitting on the drift bench. The clock at code 52
-reads 1.0646 against 1.0723 MHz at tt on the schematic and 0.9901 against
-0.9961 MHz with the extracted layouts of the drawn cells (osc, tt), 0.6 to
-0.7% lower. Its settling after enable rose from 3.6 to 8.1 us at tt and from
-9.0 to 12.5 us at ss_cold (osc, schematic); d1 now carries four times the
-gate area, which is the likely cause.
+separated out). The clock at code 52 reads 0.9901 against 0.9961 MHz with the
+extracted layouts of the drawn cells (osc, tt).
+
+It was not kept. Because ICH falls more at 125 C than at -40 C, the drift
+bench at the unchanged KP gave 1.74% at tt (-1.74 and -1.56%) but 2.13% at
+ff_hot (-1.37 and -2.13%), over the 2% limit, and at ss_cold the clock at
+-40 C and 1.6 V crept from 982 to 1036 ns over about 15 periods, so the
+36 us run ended before it had settled (drift, extracted core). d1 carries four
+times the gate area, which slows the core's last approach at the cold corner.
+A KP refit can only trade the tt cold end against the ff_hot hot end, which
+leaves about 1.9% at best, and the settling would need longer runs in CI. The
+KP units stay at w=4 l=12.

@@ -24,17 +24,6 @@ def units(netlist, prefix):
     return sorted(names, key=lambda name: (len(name), name))
 
 
-def series_units(netlist, prefix):
-    """Units named prefix or prefix and a number, each the list of its devices (suffixes a, b, ...) or of itself alone."""
-    pattern = re.compile(re.escape(prefix) + r"(\d*)([a-z]?)$")
-    found = {}
-    for name in netlist:
-        match = pattern.match(name)
-        if match and (match.group(1) or match.group(2)) or name == prefix:
-            found.setdefault(match.group(1), []).append(name)
-    return [sorted(found[key]) for key in sorted(found, key=lambda key: (len(key), key))]
-
-
 def spread(masters, copies):
     """One list with the copies spaced evenly among the masters, symmetric where the counts allow."""
     total = len(masters) + len(copies)
@@ -194,18 +183,13 @@ def draw():
     mch = take(units(netlist, "xmch"))
     order = [name for group in spread(pairs(mldo), pairs(mch)) for name in group]
     pass_row = islands(netlist, order)
-    master = series_units(netlist, "xmpd1")
-    copies = series_units(netlist, "xmpc")
-    take([name for stack in master + copies for name in stack])
+    master = take(["xmpd1"])
+    copies = take(units(netlist, "xmpc"))
     kp_row = []
-    for size in sorted({netlist[stack[0]]["size"] for stack in master + copies}, reverse=True):
-        same = [stack for stack in copies if netlist[stack[0]]["size"] == size]
-        mine = [stack for stack in master if netlist[stack[0]]["size"] == size]
-        names = []
-        for stack in spread(mine, same) if mine else same:
-            # each stack turned so that it shares vdd or ich with the one before where it can
-            names += min((stack, stack[::-1]), key=lambda turned: len(islands(netlist, names + turned)))
-        kp_row += islands(netlist, names)
+    for size in sorted({netlist[name]["size"] for name in master + copies}, reverse=True):
+        same = [name for name in copies if netlist[name]["size"] == size]
+        mine = [name for name in master if netlist[name]["size"] == size]
+        kp_row += islands(netlist, spread(mine, same) if mine else same)
     take(["xmpd2", "xdls", "xdlo", "xdhi"])
     bias_unit = netlist["xmpd2"]["size"][0]
     bias_row = islands(netlist, ["xmpd2", "xdls"] + take(split(netlist, "xdlo", bias_unit) + split(netlist, "xdhi", bias_unit)))

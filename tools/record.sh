@@ -29,7 +29,7 @@ draw=(--samples "$samples")
 mkdir -p doc/records
 out=doc/records/$name.txt
 {
-  echo "# written by tools/record.sh from 'signoff sim $config $bench ${draw[*]} ${at[*]}' (schematic, or the extracted layout of the cells that have one)"
+  echo "# written by tools/record.sh from 'signoff sim $config $bench ${draw[*]}${at[*]:+ ${at[*]}}'; cells with a layout key in $config are simulated extracted, the rest as schematic"
   for corner in "$@"; do
     echo "## $corner"
     folder=build/record/$name/$corner
