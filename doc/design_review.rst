@@ -148,8 +148,10 @@ covers the finding so far; those items are also in signoff/pending.
      - startup_every_sample row (osc.settle_us at most 50 us in every spread
        sample at every corner); refcore_offset with forced OTA offsets of -6
        to +6 mV at three corners and corestart with 16 samples of seeds 11 and
-       12 at ss_cold and ff_hot (refcore_startup record). The recorded run of
-       20 samples with another seed (make mismatch) is not run yet
+       12 at ss_cold and ff_hot (refcore_startup record); make mismatch with
+       seed 31 (osc_mismatch_tt and osc_mismatch_corners records): every one
+       of 30 samples at tt and 20 at ss_cold and ff_hot started, settled
+       within 7.7, 12.7 and 4.7 us
    * - T2
      - Runt pulses of 25 to 44 ns on the clock
      - High
@@ -159,29 +161,36 @@ covers the finding so far; those items are also in signoff/pending.
        back in the simulator)
      - clock_integrity row (osc.min_pulse_pct at least 40% in every spread
        sample at every corner), with tests of the shortest-pulse figure;
-       latch_block. make mismatch is not run yet
+       latch_block; make mismatch (seed 31, 70 samples over the three
+       corners): shortest high or low time 48.0% of the period or more in
+       every sample
    * - T3
      - Untrimmed spread of 4 to 6% sigma
      - High
      - Core, OTA and comparator resized by the mismatch budget
-     - sensitivity bench and mismatch_budget record: 0.99%, 1.19% and 0.82%
-       at tt, ss_cold and ff_hot with the 3.4 mV comparator, over the 1% rule
-       at ss_cold; listed in signoff/pending. make mismatch is not run yet
+     - sensitivity bench and mismatch_budget record; make mismatch (seed 31)
+       gives a frequency sigma of 1.03%, 1.33% and 0.97% at tt, ss_cold and
+       ff_hot over 30, 20 and 20 samples, over the 1% rule at tt and ss_cold,
+       with the comparator at 5.6 mV the largest line; listed in
+       signoff/pending. Drift and supply of make mismatch are not run yet
    * - T4
      - Comparator hysteresis too small to survive mismatch
      - High
      - A current steered by the output into the preamplifier node that
        holds the state, about 13 mV at tt; not a cross-coupled load as the
        specification describes, listed in signoff/pending
-     - comparator_block with 20 samples at each corner (make
-       comparator-block, second cut) and comparator.toml's row over 10 samples
-       of the drawn cell; drift row with KP refitted
+     - comparator_block with 20 samples at each corner on the drawn cell
+       (make comparator-block, comparator_block record): hysteresis 9.7 to
+       18.4 mV over all 60 samples, kick on vo1 at most 1.6 mV;
+       comparator.toml's row over 10 samples; drift row with KP refitted
    * - T5
      - The trim cannot reach every part at the stacked corners
      - Medium
      - Mismatch cut of T3; the share out of reach is to be counted
-     - trim_reach row (8 codes of margin at tt over the spread samples). make
-       trim-reach at ss and ff is not run yet
+     - trim_reach row (8 codes of margin at tt over the spread samples); make
+       trim-reach at ss and ff, 1.8 V, 27 C, 10 samples each (trim_reach
+       record): every sample reached, ss needing codes 1.1 to 6.9 and ff about
+       115 to 125 once the fixed share of the period is allowed for
    * - T6
      - Crossings not run
      - Medium
@@ -201,9 +210,11 @@ covers the finding so far; those items are also in signoff/pending.
    * - T9
      - CI time does not close once the core is drawn
      - Medium
-     - Trim search stops within half a step (two or three transients),
-       command-bench transients cut to 36 us
-     - per-bench times of the final CI run in the README
+     - Trim search stops within half a step and takes its next code from a
+       line through two runs (three transients at most at the fast corner),
+       command-bench transients cut to 36 us (44 us at the nominal code)
+     - per-bench times of the final CI run in the README; the whole run is
+       still over 30 minutes and listed in signoff/pending
    * - T10
      - OTA offset rule and its cost in phase margin
      - Medium

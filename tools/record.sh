@@ -48,7 +48,7 @@ out=doc/records/$name.txt
       [ -n "$figures" ] || { echo "record: no figures in $directory" >&2; exit 1; }
       echo "$figures"
     done
-    grep -E "^$bench " "$log" | sed 's/^/# /'
+    grep -E "^($bench|row) " "$log" | sed 's/^/# /'
   done
 } > "$out.tmp"
 mv "$out.tmp" "$out"
