@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # runs one bench at the given corners and keeps what it printed under doc/records
-#   tools/record.sh [-c CONFIG] [-n NAME] [-s SAMPLES] [-r SEED] [-a NAME=VALUE] BENCH CORNER...
+#   tools/record.sh [-c CONFIG] [-n NAME] [-s SAMPLES] [-r SEED] [-a NAME=VALUE] [-S] BENCH CORNER...
 set -euo pipefail
 
 config=signoff/spreadtrim.toml
@@ -8,13 +8,15 @@ name=""
 samples=0
 seed=""
 at=()
-while getopts "c:n:s:r:a:" option; do
+schematic=""
+while getopts "c:n:s:r:a:S" option; do
   case "$option" in
     c) config=$OPTARG ;;
     n) name=$OPTARG ;;
     s) samples=$OPTARG ;;
     r) seed=$OPTARG ;;
     a) at+=(--at "$OPTARG") ;;
+    S) schematic=--schematic ;;
     *) echo "record: unknown option" >&2; exit 2 ;;
   esac
 done
@@ -25,11 +27,17 @@ shift
 name=${name:-$bench}
 draw=(--samples "$samples")
 [ -z "$seed" ] || draw+=(--seed "$seed")
+[ -z "$schematic" ] || draw+=("$schematic")
 
 mkdir -p doc/records
 out=doc/records/$name.txt
 {
-  echo "# written by tools/record.sh from 'signoff sim $config $bench ${draw[*]}${at[*]:+ ${at[*]}}'; cells with a layout key in $config are simulated extracted, the rest as schematic"
+  if [ -n "$schematic" ]; then
+    drawn="every cell simulated as schematic"
+  else
+    drawn="cells with a layout key in $config are simulated extracted, the rest as schematic"
+  fi
+  echo "# written by tools/record.sh from 'signoff sim $config $bench ${draw[*]}${at[*]:+ ${at[*]}}'; $drawn"
   for corner in "$@"; do
     echo "## $corner"
     folder=build/record/$name/$corner
