@@ -405,3 +405,22 @@ times the gate area, which slows the core's last approach at the cold corner.
 A KP refit can only trade the tt cold end against the ff_hot hot end, which
 leaves about 1.9% at best, and the settling would need longer runs in CI. The
 KP units stay at w=4 l=12.
+
+Crossings
+---------
+
+The first make crossings stopped twice. The headroom bench reads the
+operating points of MK1, M1C and MPD1 by their schematic names, which the
+extracted refcore does not keep, so at the crossings it now runs on the
+schematic; extraction adds only capacitance, so its DC margins are the same.
+The record script then found no run folders for the trim search, because a
+command bench leaves command.log rather than run.log; it now takes either.
+
+The block benches hold at all four crossings (crossings records). The trim
+search lands within 0.15% at ss -40 C with res and cap low (code 117), sf
+-40 C 1.6 V (code 45) and fs 125 C 1.98 V (code 42). At ff 125 C 1.6 V with
+res and cap high the clock runs at 0.764 MHz at code 52 and 0.981 MHz at
+code 0, so a part trimmed at that point cannot reach 1 MHz. At the cold
+crossing's code 117 MK1 sits at the edge of saturation, between +8 mV at code
+112 and -8 mV at code 120 (design review T12). Both stay open in
+signoff/pending.

@@ -194,8 +194,15 @@ covers the finding so far; those items are also in signoff/pending.
    * - T6
      - Crossings not run
      - Medium
-     - None yet
-     - make crossings (benches/crossings.toml), not run yet
+     - Block benches and the trim search run at the four crossings; the
+       headroom bench runs on the schematic there, because it reads device
+       operating points that the extracted netlist names otherwise
+     - make crossings (benches/crossings.toml, crossings records): every
+       block bench holds its figures; the trim reaches within 0.15% at three
+       crossings, but at ff 125 C 1.6 V with res and cap high code 0 still
+       reads 0.981 MHz, listed in signoff/pending. The whole oscillator
+       calibrated at 1.8 V and 27 C and then run at the crossings is not run
+       yet
    * - T7
      - Jitter estimate left out the comparator and the charge current
      - Low
@@ -233,6 +240,6 @@ covers the finding so far; those items are also in signoff/pending.
      - MPD1 short of headroom at the cold crossing with a high code
      - Medium
      - VGS(MK1) within 0.1 V of VGS(M1)
-     - refcore_headroom at ss, -40 C, 1.6 V, res and cap low: MK1's margin 25,
-       8 and -8 mV at codes 105, 112 and 120; listed in signoff/pending. The
-       osc and supply benches there are not run yet
+     - crossings_refcore_headroom record: at the cold crossing the trimmed
+       code is 117, where MK1's margin lies between +8 and -8 mV (codes 112
+       and 120); MPD1 keeps 0.69 V. Listed in signoff/pending

@@ -46,7 +46,8 @@ out=doc/records/$name.txt
     signoff sim "$config" "$bench" --corner "$corner" "${draw[@]}" "${at[@]}" -j "${RECORD_JOBS:-2}" \
       --out "$folder" > "$log" 2>&1 || status=$?
     [ "$status" = 0 ] || echo "# signoff sim exited with $status at $corner"
-    runs=$(find "$folder" -name run.log | sort)
+    # a deck bench leaves run.log in each run folder, a command bench command.log
+    runs=$(find "$folder" \( -name run.log -o -name command.log \) | sort)
     [ -n "$runs" ] || { echo "record: no runs in $folder" >&2; exit 1; }
     for run in $runs; do
       directory=$(dirname "$run")
