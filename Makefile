@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block convergence latch-block mismatch trim-reach crossings sensitivity
+.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -53,6 +53,17 @@ ota-block:
 
 comparator-block:
 	tools/record.sh -s 20 -r 11 comparator_block tt ss_cold ff_hot
+
+# offset contributors of the comparator: a threshold shift on each device in turn, schematic
+comparator-offset:
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) comparator_sens --corner $$corner --schematic -j 1 \
+	    --out build/record/comparator_sens/$$corner > /dev/null || exit 1; \
+	done
+	python3 tools/cmpsens.py --monte-carlo doc/records/comparator_block.txt \
+	  build/record/comparator_sens/tt build/record/comparator_sens/ss_cold build/record/comparator_sens/ff_hot \
+	  > doc/records/comparator_offset.txt.tmp
+	mv doc/records/comparator_offset.txt.tmp doc/records/comparator_offset.txt
 
 convergence:
 	tools/record.sh convergence tt

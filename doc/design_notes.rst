@@ -424,3 +424,37 @@ code 0, so a part trimmed at that point cannot reach 1 MHz. At the cold
 crossing's code 117 MK1 sits at the edge of saturation, between +8 mV at code
 112 and -8 mV at code 120 (design review T12). Both stay open in
 signoff/pending.
+
+Comparator offset
+-----------------
+
+The comparator_block record (20 samples a corner, seed 11, drawn comparator)
+gives 5.6 mV sigma of offset at tt, ss_cold and ff_hot against the 2 mV rule,
+about 0.75% of frequency sigma for the two comparators. A 1 mV threshold shift
+on each device in turn (comparator_sens bench, schematic, weighed by the kit's
+coefficient over sqrt(w l) in tools/cmpsens.py, comparator_offset record) puts
+3.5 to 3.6 mV on the input pair, 2.9 to 3.0 mV on the diode loads, 2.2 to
+2.4 mV on the cross-coupled loads, 1.3 mV on the second-stage taps and 0.9 to
+1.1 mV on the p mirror. Their root sum, 5.4 to 5.5 mV, agrees with the Monte
+Carlo figure. The pair alone is above 2 mV because it is pfet_01v8_lvt, whose
+coefficient is 10.89 mV um, and it cannot grow without the input charge that
+cost drift at 125 C (Drift from the comparator's input capacitance).
+
+A resize of the rest was tried as the third attempt on the untrimmed sigma.
+Longer loads at their width (w=1 l=4) raised the input charge from 26 to
+40 fF and the delay by 9 ns (comparator_block, tt, schematic), because the
+diode's VGS at the full tail current holds the conducting pair device in
+triode while its input is low. Grown at their w/l instead (diodes w=2 l=4,
+cross-coupled devices w=0.8 l=4 at 0.4 of the diodes, taps and p mirror
+w=2 l=2), the drawn comparator gave 3.84, 3.95 and 3.80 mV sigma at tt,
+ss_cold and ff_hot (comparator_block, 20 samples a corner, seed 11,
+extracted), with hysteresis, delay and input charge within 0.6 ns and 1.2 fF
+of before, 0.4 to 0.7 uA more supply current, and DRC, LVS and the
+hysteresis row of comparator.toml passing. The comparators' share of
+frequency sigma would fall from 0.72 to 0.77% to 0.48 to 0.54%. It is not in
+the cells yet: the drift and jitter benches were not run with it, and the
+drift at ff_hot has only 0.06% to spare while its nominal offset there moved
+from -2.0 to -2.8 mV (schematic). The shift table with these sizes gives 4.4
+to 4.6 mV, the pair's share and 2.7 to 2.85 mV from the rest, so the 2 mV rule
+needs offset cancellation, for example swapping the comparator inputs every
+other period or auto-zeroing while each capacitor is discharged.
