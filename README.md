@@ -124,7 +124,7 @@ that everything that failed is listed in signoff/pending.
 | `make test` | makes its own venv with pytest under build/, then the measurement scripts' tests and the generated netlist check |
 | `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
 | `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make routpair-dc`, `make refcore-dc`, `make disable`, `make ota-block`, `make comparator-block`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
+| `make routpair-dc`, `make refcore-dc`, `make disable`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
 | `make mismatch`, `make trim-reach`, `make crossings` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, and the crossings (benches/crossings.toml) |
 | `make lock` | copies the locked limits from the shared lock folder |
 
