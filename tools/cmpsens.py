@@ -98,6 +98,14 @@ def monte_carlo(record):
     return result
 
 
+def span(values):
+    """Range of the sizes of a group's changes, one figure where they agree."""
+    sizes = [abs(value) for value in values]
+    if max(sizes) - min(sizes) < 5e-4:
+        return f"{max(sizes):.3f}"
+    return f"{min(sizes):.3f} to {max(sizes):.3f}"
+
+
 def table(corner, found, cell):
     """Lines of one corner's table and its totals in mV."""
     base_up, base_down = found["base_up_mv"], found["base_down_mv"]
@@ -126,11 +134,6 @@ def table(corner, found, cell):
             sizes.add(f"{model} w={w:g} l={l:g}")
         for key in share:
             totals[key] += share[key]
-        def span(values):
-            sizes_of = [abs(value) for value in values]
-            if max(sizes_of) - min(sizes_of) < 5e-4:
-                return f"{max(sizes_of):.3f}"
-            return f"{min(sizes_of):.3f} to {max(sizes_of):.3f}"
         rows.append(f"| {name} | {len(members)} | {', '.join(sorted(sizes))} | {max(sigmas):.2f} | "
                     f"{span(offsets)} | {span(uppers)} | {math.sqrt(share['offset']):.2f} | "
                     f"{math.sqrt(share['upper']):.2f} | {math.sqrt(share['hysteresis']):.2f} |")
