@@ -6,9 +6,12 @@ osc: whole oscillator from enable at the nominal code
 .param bit0=0 bit1=0 bit2=1 bit3=0 bit4=1 bit5=1 bit6=0
 .include benches/oscillator.inc
 
+* 40 us hold settling after enable and then the final window of 10 periods (the
+* --final of the post script) for settling up to 25 us at ss_cold (0.77 MHz) and
+* 28 us at tt; a slower start fails the run (design notes, Run lengths)
 .control
 save clk en xdut.vx xdut.vo1 vmeas#branch
-tran 1n 60u 0 3n
+tran 1n 40u 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk) v(en) v(xdut.vx) v(xdut.vo1) i(vmeas)

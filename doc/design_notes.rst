@@ -342,6 +342,48 @@ two measured periods against ROUT, which lands within a code of the target
 on the third run (tests of the trim bench with a 4% fixed share of the
 period at both ends of the range).
 
+Run lengths
+-----------
+
+The CI run of 2026-12-25 on the extracted core took 47 minutes on 8 cores,
+against the 30 of design review T9. Its benches were mostly full-length
+transients at the 3 ns step: 33 osc runs of 60 us, the trim search with three
+runs of 36 to 44 us at reltol 1e-4 a corner, and the drift and supply benches
+with a 44 us calibration run before their own. The power-up ramp came last in
+signoff's order of rows and ran for 15 minutes at tt after the rest had ended.
+Each figure was then taken back to the run that it needs:
+
+* A coarser step does not pay. The tt mismatch sample that CI's first draw
+  gives, over 60 us, took 175 s at 3 ns, 147 s at 5 ns and 124 s at 8 and
+  12 ns, because about a quarter of the points sit on the clock's edges; at
+  8 ns the latch fell back once and gave a runt of 0.12% of the period
+  (Latch falling back in the simulator), and the frequency moved by 0.5% at
+  12 ns. The power-up ramp at 50 and 100 ns read 1.040 and 1.068 MHz against
+  1.007 at 20 ns, with periods from 458 to 1178 ns. KLU in place of the
+  default solver saved about 13%. The 3 ns and 20 ns steps stay.
+* osc: 40 us, and the final frequency from the mean of the last 10 periods
+  (the post script's --final). The period-to-period scatter at 3 ns is 0.1 to
+  0.2%; over the CI runs the 40 us, 10-period mean read within 0.06% of the
+  60 us, 20-period one at tt, ss_cold and ff_hot, against rows whose limits
+  are 5% and wider. 40 us holds settling up to 25 us at ss_cold (0.77 MHz)
+  and 28 us at tt; a slower start makes the run fail, which is stricter than
+  the 50 us of the start-up rows. The slowest sample of the recorded mismatch
+  runs settled in 12.7 us.
+* The trim search takes its codes from guide runs: 22 us at the default
+  tolerance, the mean of 8 periods, at the nominal code and, when the
+  prediction lies three codes or more away, at the predicted code. The line
+  through the two guides gives the first judged code. Guides read fast (0.3%
+  at ff_hot, where they put the first judged run one code off), so the row
+  judges only the judged runs: reltol 1e-4, 30 us and the mean of 12 periods,
+  which read within 0.005% of 36 us and 20 periods on the CI runs of all
+  three corners. At ff_hot the search took two guides and two judged runs.
+* drift and supply take their calibrated code from one guide at 1.8 V and
+  27 C. Their own runs stay at 36 us and 20 periods, because at ss_cold and
+  -40 C the last 10 periods still read 0.09% off the last 20 while the
+  threshold settles, against a drift margin of 0.13%.
+* The power-up ramp has its own configuration, signoff/powerup.toml, which
+  CI starts with the others, so that its two runs do not start last.
+
 Miller fault on the drawn OTA
 -----------------------------
 

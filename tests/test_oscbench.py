@@ -51,25 +51,42 @@ def test_next_code_stays_in_range():
     assert oscbench.next_code({0: 0.99}, 0) == 0
 
 
-def fake_trim(monkeypatch, capsys, frequency_of_code):
+def fake_trim(monkeypatch, capsys, frequency_of_code, guide_bias=1.0):
+    """The trim search on a clock given as a function of the code; guides read guide_bias times it."""
     runs = []
 
-    def oscillator(name, points, code, directory, options=(), stop=oscbench.STOP):
-        runs.append(code)
-        return [frequency_of_code(code)]
+    def oscillator(name, points, code, directory, options=(), stop=oscbench.STOP,
+                   final_periods=oscbench.FINAL_PERIODS):
+        judged = stop == oscbench.TRIM_STOP
+        assert judged == (options == oscbench.TRIM_OPTIONS)
+        assert final_periods == (oscbench.TRIM_PERIODS if judged else oscbench.GUIDE_PERIODS)
+        runs.append((code, "judged" if judged else "guide"))
+        return [frequency_of_code(code) * (1 if judged else guide_bias)]
 
     monkeypatch.setattr(oscbench, "rout_table", lambda directory: units_table())
     monkeypatch.setattr(oscbench, "oscillator", oscillator)
     oscbench.trim(Path("."), 1.8, 27)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["judged_runs"]) == sum(kind == "judged" for _, kind in runs)
+    assert int(figures["guide_runs"]) == sum(kind == "guide" for _, kind in runs)
     return figures, runs
+
+
+def judged_codes(runs):
+    return [code for code, kind in runs if kind == "judged"]
 
 
 def test_trim_stops_at_a_code_within_half_a_step(monkeypatch, capsys):
     # an ideal string: code 75 is predicted and within half a step
     figures, runs = fake_trim(monkeypatch, capsys, lambda code: 1.10 * 225 / (173 + code))
     assert figures["best_code"] == "75"
-    assert runs == [52, 75]
+    assert runs == [(52, "guide"), (75, "guide"), (75, "judged")]
+
+
+def test_trim_near_the_nominal_code_takes_one_guide(monkeypatch, capsys):
+    figures, runs = fake_trim(monkeypatch, capsys, lambda code: 224.1 / (173 + code))
+    assert figures["best_code"] == "51"
+    assert runs == [(52, "guide"), (51, "judged")]
 
 
 @pytest.mark.parametrize("shift", [1.004, 0.996])
@@ -83,7 +100,7 @@ def test_trim_steps_past_a_missed_prediction(monkeypatch, capsys, shift):
     errors = {code: abs(frequency(code) - 1) for code in range(128)}
     assert best == min(errors, key=errors.get)
     assert float(figures["best_error_pct"]) == pytest.approx(100 * errors[best], rel=1e-4)
-    assert len(runs) <= 4
+    assert len(judged_codes(runs)) <= oscbench.TRIM_RUNS
 
 
 def delayed_clock(units_at_1mhz, delay_share):
@@ -103,13 +120,27 @@ def test_secant_lands_on_the_code_of_a_line(units_at_1mhz, expected):
 
 
 @pytest.mark.parametrize("units_at_1mhz", [293.4, 180.6])
-def test_trim_with_a_fixed_delay_needs_three_runs(monkeypatch, capsys, units_at_1mhz):
-    # a 4% fixed share puts the one-run prediction about three codes off at either end
+def test_trim_with_a_fixed_delay_needs_one_judged_run(monkeypatch, capsys, units_at_1mhz):
+    # a 4% fixed share puts the one-run prediction about three codes off at either end,
+    # and the line through two guides corrects it
     frequency = delayed_clock(units_at_1mhz, 0.04)
     figures, runs = fake_trim(monkeypatch, capsys, frequency)
     errors = {code: abs(frequency(code) - 1) for code in range(128)}
     assert int(figures["best_code"]) == min(errors, key=errors.get)
-    assert len(runs) <= 3
+    assert len(judged_codes(runs)) == 1
+
+
+@pytest.mark.parametrize("units_at_1mhz", [293.4, 292.6, 180.6, 181.4])
+@pytest.mark.parametrize("guide_bias", [1.003, 0.997])
+def test_biased_guides_still_find_the_best_code(monkeypatch, capsys, units_at_1mhz, guide_bias):
+    # guides that read 0.3% off, either way, may land a code off; judged runs find the best
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    figures, runs = fake_trim(monkeypatch, capsys, frequency, guide_bias)
+    errors = {code: abs(frequency(code) - 1) for code in range(128)}
+    best = min(errors, key=errors.get)
+    assert int(figures["best_code"]) == best
+    assert float(figures["best_error_pct"]) == pytest.approx(100 * errors[best], rel=1e-4)
+    assert len(judged_codes(runs)) <= 2
 
 
 def test_bits_of_nominal_code():

@@ -74,6 +74,36 @@ def test_slow_clock_error_and_sign():
     assert figures["settle_us"] == pytest.approx(0.5, abs=1e-3)
 
 
+def test_short_final_window_reads_the_last_periods():
+    # 12 periods of 1.25 us, then 10 of 1.0 us: the last 10 read 1 MHz, the last 20 would not
+    periods = [1.25e-6] * 12 + [1.0e-6] * 10
+    figures = oscmeasure.clock_figures(clock_table(periods, 0.5), VDD, final_periods=10)
+    assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(0.5 + 12 * 1.25, abs=1e-3)
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.clock_figures(clock_table(periods, 0.5), VDD)
+
+
+def test_short_final_window_still_needs_lead_periods():
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.clock_figures(clock_table([1.0e-6] * 14, 0.5), VDD, final_periods=10)
+    assert oscmeasure.clock_figures(clock_table([1.0e-6] * 15, 0.5), VDD, final_periods=10)["freq_mhz"] == \
+        pytest.approx(1.0, rel=1e-6)
+
+
+def test_final_window_of_one_period_fails():
+    with pytest.raises(oscmeasure.MeasureError):
+        oscmeasure.clock_figures(clock_table([1.0e-6] * 30, 0.5), VDD, final_periods=1)
+
+
+def test_command_takes_the_final_window(tmp_path):
+    write(clock_table([1.25e-6] * 12 + [1.0e-6] * 10, 0.5), tmp_path / "osc.txt")
+    command = [sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "osc.txt"), "--vdd", "1.8"]
+    result = subprocess.run(command + ["--final", "10"], capture_output=True, text=True, check=True)
+    assert "freq_mhz = 1\n" in result.stdout
+    assert subprocess.run(command, capture_output=True, text=True).returncode != 0
+
+
 def test_probe_settles_on_period_means():
     table = clock_table([1.0e-6] * 30, 0.5)
     table["v(probe)"] = [0.5 if moment < 10e-6 else 0.4 for moment in table["time"]]

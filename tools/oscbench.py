@@ -15,14 +15,24 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 CODES = 128
+# a judged run: settling after enable, then the mean of FINAL_PERIODS periods
 STOP = "36u"
-# the nominal code runs near 0.7 MHz at the slow corner, where 36 us holds too few
-# periods for the settling check
-STOP_NOMINAL = "44u"
+FINAL_PERIODS = 20
+# a guide run only chooses a code: the mean of GUIDE_PERIODS periods, which the nominal
+# code at the slow corner (0.77 MHz, settled 6 us after enable) holds within 22 us
+GUIDE_STOP = "22u"
+GUIDE_PERIODS = 8
 # the trim row's 0.3% wants the period to a few hundredths of a percent, which the
-# default tolerance misses by about 0.1% at a 3 ns step (convergence record)
+# default tolerance misses by about 0.1% at a 3 ns step (convergence record); its
+# runs end at the target, where 30 us and a mean of 12 periods read within 0.005%
+# of 36 us and 20 periods at all three corners (design notes, Run lengths)
 TRIM_OPTIONS = ("reltol=1e-4",)
-EXTRA_RUNS = 3
+TRIM_STOP = "30u"
+TRIM_PERIODS = 12
+# judged runs of the trim search at most
+TRIM_RUNS = 3
+# a guide closer than this to the nominal one gives a line too short to trust
+LINE_CODES = 3
 TABLE_LINE = re.compile(r"^rout1_code(\d+)_kohm\s*=\s*(\S+)\s*$")
 
 
@@ -79,7 +89,7 @@ def parse_table(text):
     return table
 
 
-def oscillator(name, points, code, directory, options=(), stop=STOP):
+def oscillator(name, points, code, directory, options=(), stop=STOP, final_periods=FINAL_PERIODS):
     """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
     lines = header_lines(f"{name} at code {code}")
     lines += [f".option {option}" for option in options]
@@ -94,7 +104,7 @@ def oscillator(name, points, code, directory, options=(), stop=STOP):
     frequencies = []
     for index, (supply, temperature) in enumerate(points):
         table = oscmeasure.read_table(directory / f"{name}_{index}.txt")
-        frequencies.append(oscmeasure.clock_figures(table, supply)["freq_mhz"])
+        frequencies.append(oscmeasure.clock_figures(table, supply, final_periods=final_periods)["freq_mhz"])
     return frequencies
 
 
@@ -134,46 +144,59 @@ def secant_code(measured, table, code, other):
     return min(range(CODES), key=lambda candidate: abs(table[candidate] - rout))
 
 
+def guide(name, point, code, directory):
+    """A short run at the default tolerance, only to choose the next code."""
+    return oscillator(name, [point], code, directory, stop=GUIDE_STOP, final_periods=GUIDE_PERIODS)[0]
+
+
+def judged(name, point, code, directory):
+    """A full run at the trim's tolerance, whose frequency the row judges."""
+    return oscillator(name, [point], code, directory, TRIM_OPTIONS, TRIM_STOP, TRIM_PERIODS)[0]
+
+
 def trim(directory, supply, temperature):
     table = rout_table(directory)
-    point = [(supply, temperature)]
-    nominal = oscillator("nominal", point, NOMINAL_CODE, directory, TRIM_OPTIONS, STOP_NOMINAL)[0]
-    measured = {NOMINAL_CODE: nominal}
-    code = nearest_code(nominal, table)
+    point = (supply, temperature)
+    guides = {NOMINAL_CODE: guide("guide_nominal", point, NOMINAL_CODE, directory)}
+    code = nearest_code(guides[NOMINAL_CODE], table)
+    # the comparator delay is a part of the period that does not scale with ROUT, so a
+    # prediction far from the nominal code is corrected on a line through two guides
+    if abs(code - NOMINAL_CODE) >= LINE_CODES:
+        guides[code] = guide(f"guide_code{code}", point, code, directory)
+        code = secant_code(guides, table, code, NOMINAL_CODE)
 
     # a code within half a step of the target is the best one, so the search stops there
-    for _ in range(EXTRA_RUNS):
-        if code not in measured:
-            measured[code] = oscillator(f"code{code}", point, code, directory, TRIM_OPTIONS)[0]
+    measured = {}
+    while len(measured) < TRIM_RUNS:
+        measured[code] = judged(f"code{code}", point, code, directory)
         if abs(error_pct(measured[code])) <= half_step_pct(table, code):
             break
-        # the comparator delay is a part of the period that does not scale with ROUT
-        previous = min((other for other in measured if other != code),
-                       key=lambda other: abs(error_pct(measured[other])))
-        neighbour = secant_code(measured, table, code, previous)
-        if neighbour in measured:
-            neighbour = next_code(measured, code)
-        if neighbour in measured or neighbour == code:
+        if len(measured) > 1 and abs(error_pct(measured[code])) >= min(
+                abs(error_pct(measured[other])) for other in measured if other != code):
             break
-        measured[neighbour] = oscillator(f"code{neighbour}", point, neighbour, directory, TRIM_OPTIONS)[0]
-        if abs(error_pct(measured[neighbour])) >= abs(error_pct(measured[code])):
+        # the line runs from this judged run to the guide farthest from it
+        farthest = max(guides, key=lambda other: abs(other - code))
+        neighbour = secant_code({**guides, **measured}, table, code, farthest) if farthest != code else code
+        if neighbour == code or neighbour in measured:
+            neighbour = next_code(measured, code)
+        if neighbour in measured:
             break
         code = neighbour
 
     best = min(measured, key=lambda candidate: abs(error_pct(measured[candidate])))
-    print(f"nominal_freq_mhz = {nominal:.6g}")
+    print(f"guide_nominal_freq_mhz = {guides[NOMINAL_CODE]:.6g}")
     print(f"best_code = {best}")
     print(f"best_freq_mhz = {measured[best]:.6g}")
     print(f"best_error_pct = {abs(error_pct(measured[best])):.6g}")
     print(f"half_step_pct = {half_step_pct(table, best):.6g}")
-    print(f"transients = {len(measured)}")
+    print(f"guide_runs = {len(guides)}")
+    print(f"judged_runs = {len(measured)}")
 
 
 def calibrated_code(directory, temperature_at_trim=27, supply_at_trim=1.8):
-    """The code nearest 1 MHz at 1.8 V and 27 C for this process corner, from the nominal run and ROUT."""
+    """The code nearest 1 MHz at 1.8 V and 27 C for this process corner, from a guide at the nominal code and ROUT."""
     table = rout_table(directory)
-    nominal = oscillator("calibration", [(supply_at_trim, temperature_at_trim)], NOMINAL_CODE, directory,
-                         stop=STOP_NOMINAL)[0]
+    nominal = guide("calibration", (supply_at_trim, temperature_at_trim), NOMINAL_CODE, directory)
     code = nearest_code(nominal, table)
     print(f"calibration_freq_mhz = {nominal:.6g}")
     print(f"code = {code}")

@@ -6,7 +6,8 @@ import os
 import sys
 
 FINAL_PERIODS = 20
-LEAST_PERIODS = 25
+# periods before the final window that a run must also hold
+LEAD_PERIODS = 5
 STOPPED_PERIODS = 2
 TARGET_MHZ = 1.0
 FIXED_UNITS = 173
@@ -91,7 +92,10 @@ def shortest_pulse(rises, falls):
     return min(b - a for a, b in zip(edges, edges[1:]))
 
 
-def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)"):
+def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)", final_periods=FINAL_PERIODS):
+    """Figures of the clock, with its final frequency from the mean of the last final_periods periods."""
+    if final_periods < 2:
+        raise MeasureError(f"a final window of {final_periods} periods is too short")
     time = column(table, "time")
     level = vdd / 2
     enable_edges = crossings(time, column(table, enable), level, True)
@@ -101,19 +105,19 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
     clk = column(table, clock)
     rises = [edge for edge in crossings(time, clk, level, True) if edge > start]
     falls = [edge for edge in crossings(time, clk, level, False) if edge > start]
-    if len(rises) < LEAST_PERIODS + 1:
+    if len(rises) < final_periods + LEAD_PERIODS + 1:
         raise MeasureError(f"only {len(rises)} rising clock edges after en")
 
     periods = [b - a for a, b in zip(rises, rises[1:])]
-    final = sum(periods[-FINAL_PERIODS:]) / FINAL_PERIODS
+    final = sum(periods[-final_periods:]) / final_periods
     if time[-1] - rises[-1] > STOPPED_PERIODS * final:
         raise MeasureError(f"the clock stopped at {rises[-1] * 1e6:.3g} us")
     first_good = first_settled(periods, final, SETTLE_BAND * final)
-    if first_good > len(periods) - FINAL_PERIODS:
+    if first_good > len(periods) - final_periods:
         raise MeasureError("the clock has not settled within the run")
     settle = rises[first_good] - start
 
-    window = rises[-FINAL_PERIODS - 1:]
+    window = rises[-final_periods - 1:]
     high = 0.0
     for rise, stop in zip(window, window[1:]):
         fall = next((edge for edge in falls if rise < edge < stop), None)
@@ -136,6 +140,7 @@ def clock_figures(table, vdd, clock="v(clk)", enable="v(en)", supply="i(vmeas)")
         "min_pulse_pct": 100 * pulse / final,
         "rises": rises,
         "start": start,
+        "final_periods": final_periods,
     }
 
 
@@ -160,7 +165,8 @@ def settle_time(table, name, figures, band):
     time, values = column(table, "time"), column(table, name)
     rises = figures["rises"]
     means = [average(time, values, a, b) for a, b in zip(rises, rises[1:])]
-    final = sum(means[-FINAL_PERIODS:]) / FINAL_PERIODS
+    count = figures["final_periods"]
+    final = sum(means[-count:]) / count
     return final, rises[first_settled(means, final, band)] - figures["start"]
 
 
@@ -184,6 +190,8 @@ def main():
     parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
     parser.add_argument("--ramp", action="store_true", help="supply ramp: first edge and final frequency only")
     parser.add_argument("--code", type=int, help="the run's trim code: also print the code needed for 1 MHz")
+    parser.add_argument("--final", type=int, default=FINAL_PERIODS,
+                        help="periods at the end of the run whose mean gives the final frequency")
     args = parser.parse_args()
     if args.vdd is None:
         raise MeasureError("supply unknown: give --vdd or SIGNOFF_VDD")
@@ -199,7 +207,7 @@ def main():
             for name in ("freq_mhz", "first_edge_us", "edges"):
                 print(f"{prefix}{name} = {figures[name]:.6g}")
             continue
-        figures = clock_figures(table, float(args.vdd))
+        figures = clock_figures(table, float(args.vdd), final_periods=args.final)
         for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns",
                      "min_pulse_pct"):
             print(f"{prefix}{name} = {figures[name]:.6g}")
