@@ -376,13 +376,32 @@ Each figure was then taken back to the run that it needs:
   at ff_hot, where they put the first judged run one code off), so the row
   judges only the judged runs: reltol 1e-4, 30 us and the mean of 12 periods,
   which read within 0.005% of 36 us and 20 periods on the CI runs of all
-  three corners. At ff_hot the search took two guides and two judged runs.
+  three corners. In the CI run of 2026-12-25 with these runs (25.4 minutes
+  in all) the guides read 0.35% fast at tt, 0.31 and 0.39% at ss_cold and
+  0.20 and 0.31% at ff_hot against the line through the judged runs, so at
+  ss_cold and ff_hot the first judged code was one too high and the search
+  took a second judged run (13.4 minutes at ff_hot). The search now divides
+  the guides by 1.003 before it chooses; a judged run still decides, and the
+  tests hold the search to the best code with guides that read 0.6% fast,
+  true or 0.3% slow.
 * drift and supply take their calibrated code from one guide at 1.8 V and
   27 C. Their own runs stay at 36 us and 20 periods, because at ss_cold and
   -40 C the last 10 periods still read 0.09% off the last 20 while the
   threshold settles, against a drift margin of 0.13%.
 * The power-up ramp has its own configuration, signoff/powerup.toml, which
   CI starts with the others, so that its two runs do not start last.
+
+Sample rows at one corner
+-------------------------
+
+The project rows that judge every mismatch sample (startup_every_sample and
+clock_integrity) named no corners, and a row with samples and no corners is
+judged at the typical corner only, so until the CI run of 2026-12-25 with the
+shorter runs they judged the 10 tt samples, while the osc runs of the
+ss_cold and ff_hot samples were made for the spread row and their settling
+and shortest pulse only printed. In that run those samples settled within
+12.8 us (ss_cold) and 3.2 us (ff_hot), with no pulse under 48.5% of the
+period. Both rows now name the three corners, which judges the same runs.
 
 Miller fault on the drawn OTA
 -----------------------------

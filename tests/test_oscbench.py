@@ -51,8 +51,9 @@ def test_next_code_stays_in_range():
     assert oscbench.next_code({0: 0.99}, 0) == 0
 
 
-def fake_trim(monkeypatch, capsys, frequency_of_code, guide_bias=1.0):
-    """The trim search on a clock given as a function of the code; guides read guide_bias times it."""
+def fake_trim(monkeypatch, capsys, frequency_of_code, guide_bias=oscbench.GUIDE_READS_FAST):
+    """The trim search on a clock given as a function of the code; guides read guide_bias times it,
+    by default as fast as the search expects."""
     runs = []
 
     def oscillator(name, points, code, directory, options=(), stop=oscbench.STOP,
@@ -78,7 +79,7 @@ def judged_codes(runs):
 
 def test_trim_stops_at_a_code_within_half_a_step(monkeypatch, capsys):
     # an ideal string: code 75 is predicted and within half a step
-    figures, runs = fake_trim(monkeypatch, capsys, lambda code: 1.10 * 225 / (173 + code))
+    figures, runs = fake_trim(monkeypatch, capsys, lambda code: 248.1 / (173 + code))
     assert figures["best_code"] == "75"
     assert runs == [(52, "guide"), (75, "guide"), (75, "judged")]
 
@@ -131,7 +132,18 @@ def test_trim_with_a_fixed_delay_needs_one_judged_run(monkeypatch, capsys, units
 
 
 @pytest.mark.parametrize("units_at_1mhz", [293.4, 292.6, 180.6, 181.4])
-@pytest.mark.parametrize("guide_bias", [1.003, 0.997])
+def test_guides_that_read_fast_as_found_take_one_judged_run(monkeypatch, capsys, units_at_1mhz):
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    figures, runs = fake_trim(monkeypatch, capsys, frequency, oscbench.GUIDE_READS_FAST)
+    errors = {code: abs(frequency(code) - 1) for code in range(128)}
+    assert int(figures["best_code"]) == min(errors, key=errors.get)
+    assert len(judged_codes(runs)) == 1
+    assert float(figures["guide_nominal_freq_mhz"]) == pytest.approx(frequency(52) * oscbench.GUIDE_READS_FAST,
+                                                                      rel=1e-5)
+
+
+@pytest.mark.parametrize("units_at_1mhz", [293.4, 292.6, 180.6, 181.4])
+@pytest.mark.parametrize("guide_bias", [1.006, 1.0, 0.997])
 def test_biased_guides_still_find_the_best_code(monkeypatch, capsys, units_at_1mhz, guide_bias):
     # guides that read 0.3% off, either way, may land a code off; judged runs find the best
     frequency = delayed_clock(units_at_1mhz, 0.04)

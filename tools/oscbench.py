@@ -31,6 +31,10 @@ TRIM_STOP = "30u"
 TRIM_PERIODS = 12
 # judged runs of the trim search at most
 TRIM_RUNS = 3
+# guides read fast against the judged runs, by 0.20 to 0.39% over the three corners
+# in the CI run of 2026-12-25 (tolerance and a threshold still settling), so the
+# search divides them by this before it chooses a code; a judged run decides
+GUIDE_READS_FAST = 1.003
 # a guide closer than this to the nominal one gives a line too short to trust
 LINE_CODES = 3
 TABLE_LINE = re.compile(r"^rout1_code(\d+)_kohm\s*=\s*(\S+)\s*$")
@@ -157,12 +161,13 @@ def judged(name, point, code, directory):
 def trim(directory, supply, temperature):
     table = rout_table(directory)
     point = (supply, temperature)
-    guides = {NOMINAL_CODE: guide("guide_nominal", point, NOMINAL_CODE, directory)}
+    nominal = guide("guide_nominal", point, NOMINAL_CODE, directory)
+    guides = {NOMINAL_CODE: nominal / GUIDE_READS_FAST}
     code = nearest_code(guides[NOMINAL_CODE], table)
     # the comparator delay is a part of the period that does not scale with ROUT, so a
     # prediction far from the nominal code is corrected on a line through two guides
     if abs(code - NOMINAL_CODE) >= LINE_CODES:
-        guides[code] = guide(f"guide_code{code}", point, code, directory)
+        guides[code] = guide(f"guide_code{code}", point, code, directory) / GUIDE_READS_FAST
         code = secant_code(guides, table, code, NOMINAL_CODE)
 
     # a code within half a step of the target is the best one, so the search stops there
@@ -184,7 +189,7 @@ def trim(directory, supply, temperature):
         code = neighbour
 
     best = min(measured, key=lambda candidate: abs(error_pct(measured[candidate])))
-    print(f"guide_nominal_freq_mhz = {guides[NOMINAL_CODE]:.6g}")
+    print(f"guide_nominal_freq_mhz = {nominal:.6g}")
     print(f"best_code = {best}")
     print(f"best_freq_mhz = {measured[best]:.6g}")
     print(f"best_error_pct = {abs(error_pct(measured[best])):.6g}")

@@ -131,10 +131,19 @@ that everything that failed is listed in signoff/pending.
 Benches are plain ngspice decks in benches/. The trim, drift and supply
 benches are commands (tools/oscbench.py) that simulate through signoff's
 header and netlist, because each picks trim codes from a routpair DC table
-and a first oscillator run. Clock figures, including the shortest pulse and
-the code each part needs, come from tools/oscmeasure.py, tested in tests/.
-Every simulation runs trap with a 3 ns maximum step and chgtol=1e-16, chosen
-on the convergence runs in doc/design_notes.rst.
+and short guide runs; only the full-length runs at the chosen codes are
+judged. Clock figures, including the shortest pulse and the code each part
+needs, come from tools/oscmeasure.py, tested in tests/. Every
+whole-oscillator run is trap with a 3 ns maximum step (20 ns for the power-up
+ramp) and chgtol=1e-16, chosen on the convergence runs, and each stops once
+its figures are made (design notes, Integration method and step, Run
+lengths).
+
+The power-up ramp row has its own configuration, signoff/powerup.toml, with
+the same cells and drawn layouts as signoff/spreadtrim.toml, so that CI starts
+its two long runs with the rest rather than after them (signoff runs a
+configuration's benches in the order of its rows, and the locked rows come
+first).
 
 Each drawn cell has its own configuration (signoff/refcore.toml, ota.toml,
 comparator.toml, timing.toml) with the three corners, one row on that block,
