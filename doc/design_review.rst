@@ -119,8 +119,11 @@ covers the finding so far; those items are also in signoff/pending.
      - Medium
      - drift and supply take the code nearest 1 MHz at 1.8 V and 27 C for
        their process corner from a nominal run and the routpair DC table, and
-       hold it through the run
-     - drift and supply rows at every corner (each prints the code it used)
+       hold it through the run; that prediction leaves out the part of the
+       period that does not scale with ROUT, so it lands on code 5 at ss and
+       119 at ff where the trim search finds 2 and 120
+     - drift and supply rows at every corner (each prints the code it used);
+       the drift and supply at the trim search's own code are not run
    * - S3
      - Drift budget ignored the curvature of the PTAT share; IBR rising
      - Medium
@@ -146,7 +149,9 @@ covers the finding so far; those items are also in signoff/pending.
        waits for the release (design notes, Core held below its operating
        point)
      - startup_every_sample row (osc.settle_us at most 50 us in every spread
-       sample at every corner); refcore_offset with forced OTA offsets of -6
+       sample at every corner; it judged the tt samples only until the rows
+       named their corners, design notes, Sample rows at one corner);
+       refcore_offset with forced OTA offsets of -6
        to +6 mV at three corners and corestart with 16 samples of seeds 11 and
        12 at ss_cold and ff_hot (refcore_startup record); make mismatch with
        seed 31 (osc_mismatch_tt and osc_mismatch_corners records): every one
@@ -160,7 +165,8 @@ covers the finding so far; those items are also in signoff/pending.
        reordered, hysteresis in the comparators (design notes, Latch falling
        back in the simulator)
      - clock_integrity row (osc.min_pulse_pct at least 40% in every spread
-       sample at every corner), with tests of the shortest-pulse figure;
+       sample at every corner, tt only until the rows named their corners),
+       with tests of the shortest-pulse figure;
        latch_block; make mismatch (seed 31, 70 samples over the three
        corners): shortest high or low time 48.0% of the period or more in
        every sample
@@ -217,11 +223,16 @@ covers the finding so far; those items are also in signoff/pending.
    * - T9
      - CI time does not close once the core is drawn
      - Medium
-     - Trim search stops within half a step and takes its next code from a
-       line through two runs (three transients at most at the fast corner),
-       command-bench transients cut to 36 us (44 us at the nominal code)
-     - per-bench times of the final CI run in the README; the whole run is
-       still over 30 minutes and listed in signoff/pending
+     - Each whole-oscillator run stops once its figures are made: osc at
+       40 us with a 10-period final mean, the trim search choosing its codes
+       from short guide runs and judging one 30 us run a corner, drift and
+       supply calibrated from a guide; the power-up ramp in its own
+       configuration so that it starts with the rest (design notes, Run
+       lengths)
+     - per-bench times of the final CI run in the README: 22.5 minutes in
+       all on a clean clone of commit 116fa8a; every bench at one corner
+       under 10 minutes except the power-up ramp at tt (19.7 minutes),
+       listed in signoff/pending
    * - T10
      - OTA offset rule and its cost in phase margin
      - Medium

@@ -47,41 +47,46 @@ are not built yet (see signoff/pending).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 080b82d on
+The figures below come from `.ci/run` on a clean clone of commit 116fa8a on
 2026-12-25, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
-(every failing item is in signoff/pending) and whose four cell configurations
-ended SIGNOFF PASS. Whole-oscillator figures use the extracted layouts of
-refcore, ota, comparator and timing, with routpair and the latch as schematic
-and their wire loads estimated. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.6 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
-low).
+(every failing item is in signoff/pending) and whose power-up and four cell
+configurations ended SIGNOFF PASS. Whole-oscillator figures use the extracted
+layouts of refcore, ota, comparator and timing, with routpair and the latch as
+schematic and their wire loads estimated. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.6 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C,
+res and cap low).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.996 | | | met |
-| function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.996 | 0.772 | 1.266 | met |
-| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.05 to 1.51 | 21.6 to 24.2 | 25.3 to 28.3 | unmet, pending (out of reach) |
+| function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.995 | | | met |
+| function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.995 | 0.772 | 1.266 | met |
+| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.06 to 1.53 | 21.6 to 24.2 | 25.3 to 28.2 | unmet, pending (out of reach) |
 | trim_resolution, best code's error at 1.8 V, 27 C (%) | 0.3 | 0.18 (code 51) | 0.04 (code 2) | 0.12 (code 120) | met |
-| drift, -40 to 125 C, calibrated code (%) | 2 | 1.82 | 1.87 | 1.94 | met |
-| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.44 | 0.18 | met |
-| startup, settling after en (us) | 50 | 4.7 | 10.6 | 3.0 | met |
+| drift, -40 to 125 C, calibrated code (%) | 2 | 1.82 (code 51) | 1.87 (code 5) | 1.79 (code 119) | met |
+| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.44 | 0.27 | met |
+| startup, settling after en (us) | 50 | 5.7 | 9.3 | 3.0 | met |
 | supply_current (uA) | 70, tt | 18.4 | | | met |
 | loop_phase_margin (deg) | 45 | 65.7 | 78.4 | 54.9 | met, loop sign +1 at all three |
 | core_startup, VTH after a 1 ms ramp and after a forced vx pulse (%) | 1 | 0.0002 | 0.0000 | 0.0000 | met |
-| duty (%), stretch | 47 to 53 | 49.96 | 49.95 | 49.96 | met |
+| duty (%), stretch | 47 to 53 | 49.98 | 49.96 | 49.99 | met |
 | jitter, estimate from .noise (%), stretch | 0.1 | 0.088 | 0.076 | 0.093 | met |
-| startup_every_sample, worst settling over the spread samples (us), project row | 50 | 6.5 | 12.8 | 3.2 | met |
+| startup_every_sample, worst settling over the spread samples (us), project row | 50 | 6.7 | 12.8 | 3.2 | met |
 | clock_integrity, shortest high or low time over the spread samples (% of period), project row | 40 or more | 48.8 | 49.1 | 48.5 | met |
 | trim_reach, codes inside 0 to 127 that each tt sample keeps, project row | 8 or more | 48.6 | | | met |
-| power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row | 0.7 to 1.4 | 1.007 | 0.778 | not in CI | met at tt and ss_cold |
+| power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row in powerup.toml | 0.7 to 1.4 | 1.007 | 0.778 | not in CI | met at tt and ss_cold |
 | model_agreement, calibration_error, calibration_time, engine rows | | | | | not built, pending |
+
+The drift and supply benches hold the code that a guide run at the nominal
+code predicts from the routpair table at 1.8 V and 27 C, which leaves out the
+part of the period that does not scale with ROUT: at ss_cold it is code 5 and
+at ff_hot 119, where the trim search finds 2 and 120.
 
 The drawn cells' own rows, on their extracted netlists: the OTA's phase margin
 is 71.9 degrees or more (ota.toml, at least 60), the comparator's hysteresis
-13.3 mV or more over 10 mismatch samples (comparator.toml, at least 5), the
+13.3 mV or more over 10 mismatch samples at tt (comparator.toml, at least 5), the
 core's threshold with its drawn OTA 0.492 to 0.542 V (refcore.toml, 0.47 to
 0.57), and the C1 to C2 match 0.13% or less at the corners and over 10
-samples (timing.toml, at most 0.5). Each passes DRC in KLayout and Magic and
+samples at tt (timing.toml, at most 0.5). Each passes DRC in KLayout and Magic and
 LVS in netgen. The layouts are pictured in doc/layout.
 
 The jitter row is an estimate from .noise of the threshold, the charge current
@@ -90,20 +95,22 @@ The runs outside CI (mismatch with another seed, the trim's reach at the
 stacked corners, the comparator and latch blocks) are in doc/records.
 
 Bench times from the same run, taken from the times at which signoff wrote each
-run's files (tools/benchtimes.py). The whole CI run took 47 minutes on 8
-cores, with another job's two ngspice runs beside it, against the 30 minutes
-that the project aims at (listed in signoff/pending).
+run's files (tools/benchtimes.py). The whole CI run took 22.5 minutes on 8
+cores (165 CPU-minutes), against the 30 minutes that the project aims at.
+Every bench at one corner ran under the 10 minutes that design review T9 asks
+for except the power-up ramp at tt, 19.7 minutes, which runs from the start
+beside the rest (listed in signoff/pending).
 
-| Bench | Runs | Longest run (s) | Sum of runs (s) |
-|---|---|---|---|
-| corestart | 3 | 40 | 113 |
-| drift | 3 | 608 | 1667 |
-| jitter | 3 | 155 | 299 |
-| loop | 3 | 17 | 35 |
-| osc | 33 | 382 | 9012 |
-| rampstart | 2 | 914 | 1500 |
-| supply | 3 | 518 | 1509 |
-| trim | 3 | 1117 | 2794 |
+| Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| spreadtrim | corestart | 3 | 31 | 91 |
+| spreadtrim | drift | 3 | 533 | 1406 |
+| spreadtrim | jitter | 3 | 147 | 254 |
+| spreadtrim | loop | 3 | 12 | 25 |
+| spreadtrim | osc | 33 | 244 | 5544 |
+| spreadtrim | supply | 3 | 476 | 1379 |
+| spreadtrim | trim | 3 | 472 | 1247 |
+| powerup | rampstart | 2 | 1183 | 2014 |
 
 The planted circuit fault (tests/faults/miller_plate_open.patch, the OTA's
 Miller capacitor plate drawn short of the output so that it is left open) is
