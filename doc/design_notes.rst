@@ -369,7 +369,7 @@ Each figure was then taken back to the run that it needs:
   and 28 us at tt; a slower start makes the run fail, which is stricter than
   the 50 us of the start-up rows. The slowest sample of the recorded mismatch
   runs settled in 12.7 us.
-* The trim search takes its codes from guide runs: 22 us at the default
+* The trim search takes its codes from guide runs: 28 us at the default
   tolerance, the mean of 8 periods, at the nominal code and, when the
   prediction lies three codes or more away, at the predicted code. The line
   through the two guides gives the first judged code. Guides read fast (0.3%
@@ -385,9 +385,17 @@ Each figure was then taken back to the run that it needs:
   tests hold the search to the best code with guides that read 0.6% fast,
   true or 0.3% slow.
 * drift and supply take their calibrated code from one guide at 1.8 V and
-  27 C. Their own runs stay at 36 us and 20 periods, because at ss_cold and
+  27 C. Their own runs keep the mean of 20 periods, because at ss_cold and
   -40 C the last 10 periods still read 0.09% off the last 20 while the
   threshold settles, against a drift margin of 0.13%.
+* Edges, not only time: a run must hold the final window and 5 periods
+  before it. The guides were first 22 us long, and in the recorded drift run
+  with mismatch (seed 31) the first ss sample's guide at the nominal code
+  held 13 rising edges, its first 4 us after enable and then one every
+  1.27 us, against the 14 needed, and the bench stopped. The ss_cold drift
+  run at -40 C had held 26 edges in 36 us against 26 needed since the runs
+  were cut to 36 us. Guides are now 28 us (18 edges at ss) and the drift and
+  supply runs 40 us (30 edges at ss_cold and -40 C).
 * The power-up ramp has its own configuration, signoff/powerup.toml, which
   CI starts with the others, so that its two runs do not start last.
 

@@ -15,12 +15,16 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 CODES = 128
-# a judged run: settling after enable, then the mean of FINAL_PERIODS periods
-STOP = "36u"
+# a drift or supply run: settling after enable, then the mean of FINAL_PERIODS periods;
+# at ss_cold and -40 C (0.96 MHz, first edge 5 us after enable) 40 us hold 30 rising
+# edges against the 26 that the measurement needs
+STOP = "40u"
 FINAL_PERIODS = 20
-# a guide run only chooses a code: the mean of GUIDE_PERIODS periods, which the nominal
-# code at the slow corner (0.77 MHz, settled 6 us after enable) holds within 22 us
-GUIDE_STOP = "22u"
+# a guide run only chooses a code: the mean of GUIDE_PERIODS periods; at ss, 1.8 V and
+# 27 C the nominal code runs at 0.77 MHz with its first edge 4 us after enable, so 28 us
+# hold 18 rising edges against the 14 that the measurement needs (a mismatch sample
+# gave 13 in 22 us)
+GUIDE_STOP = "28u"
 GUIDE_PERIODS = 8
 # the trim row's 0.3% wants the period to a few hundredths of a percent, which the
 # default tolerance misses by about 0.1% at a 3 ns step (convergence record); its
