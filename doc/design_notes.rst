@@ -399,6 +399,42 @@ Each figure was then taken back to the run that it needs:
 * The power-up ramp has its own configuration, signoff/powerup.toml, which
   CI starts with the others, so that its two runs do not start last.
 
+Drift figure precision
+----------------------
+
+The drift and supply runs are at the default tolerance, where one period
+scatters by 0.1 to 0.2% at the 3 ns step. Taking the same three ss_cold drift
+runs of the CI run of commit 9100cc5 over other windows (the last 10 or 20
+periods, ending at 32, 36 or 40 us) gives a cold change of -1.84 to -1.98%
+and a hot change of -0.73 to -0.94%, with no trend in the run length, so
+the drift figure carries a numerical scatter of about 0.05% either way. At tt
+the windows give -1.77 to -1.86%, and at ff_hot -1.47 to -1.50% (cold) and
+-1.91 to -1.95% (hot). The margins to the 2% line are 0.14, 0.09 and 0.07%
+(tt, ss_cold, ff_hot), so
+the scatter is not a tenth of them. The trim's tolerance (reltol 1e-4, a
+period scatter of 0.006 to 0.045%) would settle it but about doubles the
+drift and supply benches, which would take them past 10 minutes a corner;
+listed in signoff/pending.
+
+Drift under mismatch
+--------------------
+
+make mismatch ran the drift and supply benches on 5 samples of seed 31 at
+ss_cold and ff_hot, each part at the code that its own guide at 1.8 V and
+27 C chose (drift_mismatch and supply_mismatch records). The supply change
+stays at 0.42 to 0.52% and 0.20 to 0.31%. The drift does not hold: 1.67 to
+2.30% at ss_cold (sigma 0.26%) and 1.66 to 2.14% at ff_hot (sigma 0.21%),
+against 1.91 and 1.93% with no mismatch, and three of the ten parts are over
+2% (2.30 and 2.01% at ss_cold, 2.14% at ff_hot), one more at 1.997%. In the
+worst part the cold change is -2.30% and the hot one -0.51%, against -1.91
+and -0.82% with no mismatch: mismatch tilts the bow rather than deepening it,
+which is what a shift in the share of the PTAT current would do (KP and its
+copies, M1 against M2), or an offset that scales with temperature. The
+contributors have not been traced by a sensitivity run yet, and the 0.05%
+numerical scatter of the drift figure (Drift figure precision) is small
+against these spreads. With the nominal bow at 1.9% no mismatch budget is
+left for drift; listed in signoff/pending.
+
 Sample rows at one corner
 -------------------------
 

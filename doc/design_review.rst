@@ -121,7 +121,7 @@ covers the finding so far; those items are also in signoff/pending.
        their process corner from a nominal run and the routpair DC table, and
        hold it through the run; that prediction leaves out the part of the
        period that does not scale with ROUT, so it lands on code 5 at ss and
-       119 at ff where the trim search finds 2 and 120
+       118 at ff where the trim search finds 2 and 120
      - drift and supply rows at every corner (each prints the code it used);
        the drift and supply at the trim search's own code are not run
    * - S3
@@ -178,7 +178,12 @@ covers the finding so far; those items are also in signoff/pending.
        gives a frequency sigma of 1.03%, 1.33% and 0.97% at tt, ss_cold and
        ff_hot over 30, 20 and 20 samples, over the 1% rule at tt and ss_cold,
        with the comparator at 5.6 mV the largest line; listed in
-       signoff/pending. Drift and supply of make mismatch are not run yet
+       signoff/pending. Drift and supply of make mismatch (5 samples at
+       ss_cold and ff_hot): supply within 0.52%, drift 1.66 to 2.30% with 3
+       of 10 parts over 2%, listed in signoff/pending (design notes, Drift
+       under mismatch). The osc records were made with the 60 us osc runs
+       that came before the runs were shortened (design notes, Run
+       lengths)
    * - T4
      - Comparator hysteresis too small to survive mismatch
      - High
@@ -229,9 +234,9 @@ covers the finding so far; those items are also in signoff/pending.
        supply calibrated from a guide; the power-up ramp in its own
        configuration so that it starts with the rest (design notes, Run
        lengths)
-     - per-bench times of the final CI run in the README: 22.5 minutes in
-       all on a clean clone of commit 116fa8a; every bench at one corner
-       under 10 minutes except the power-up ramp at tt (19.7 minutes),
+     - per-bench times of the final CI run in the README: 22.7 minutes in
+       all on a clean clone of commit 9100cc5; every bench at one corner
+       under 10 minutes except the power-up ramp at tt (20.0 minutes),
        listed in signoff/pending
    * - T10
      - OTA offset rule and its cost in phase margin

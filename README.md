@@ -47,7 +47,7 @@ are not built yet (see signoff/pending).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 116fa8a on
+The figures below come from `.ci/run` on a clean clone of commit 9100cc5 on
 2026-12-25, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
 (every failing item is in signoff/pending) and whose power-up and four cell
 configurations ended SIGNOFF PASS. Whole-oscillator figures use the extracted
@@ -62,8 +62,8 @@ res and cap low).
 | function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.995 | 0.772 | 1.266 | met |
 | spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.06 to 1.53 | 21.6 to 24.2 | 25.3 to 28.2 | unmet, pending (out of reach) |
 | trim_resolution, best code's error at 1.8 V, 27 C (%) | 0.3 | 0.18 (code 51) | 0.04 (code 2) | 0.12 (code 120) | met |
-| drift, -40 to 125 C, calibrated code (%) | 2 | 1.82 (code 51) | 1.87 (code 5) | 1.79 (code 119) | met |
-| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.44 | 0.27 | met |
+| drift, -40 to 125 C, calibrated code (%) | 2 | 1.86 (code 51) | 1.91 (code 5) | 1.93 (code 118) | met |
+| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.52 | 0.17 | met |
 | startup, settling after en (us) | 50 | 5.7 | 9.3 | 3.0 | met |
 | supply_current (uA) | 70, tt | 18.4 | | | met |
 | loop_phase_margin (deg) | 45 | 65.7 | 78.4 | 54.9 | met, loop sign +1 at all three |
@@ -79,7 +79,7 @@ res and cap low).
 The drift and supply benches hold the code that a guide run at the nominal
 code predicts from the routpair table at 1.8 V and 27 C, which leaves out the
 part of the period that does not scale with ROUT: at ss_cold it is code 5 and
-at ff_hot 119, where the trim search finds 2 and 120.
+at ff_hot 118, where the trim search finds 2 and 120.
 
 The drawn cells' own rows, on their extracted netlists: the OTA's phase margin
 is 71.9 degrees or more (ota.toml, at least 60), the comparator's hysteresis
@@ -92,25 +92,29 @@ LVS in netgen. The layouts are pictured in doc/layout.
 The jitter row is an estimate from .noise of the threshold, the charge current
 and the comparator, with the slope of a real ramp, not a transient noise run.
 The runs outside CI (mismatch with another seed, the trim's reach at the
-stacked corners, the comparator and latch blocks) are in doc/records.
+stacked corners, the crossings, the comparator and latch blocks) are in
+doc/records. Under mismatch (make mismatch, seed 31) the drift does not hold
+in every part: 1.67 to 2.30% over 5 samples at ss_cold and 1.66 to 2.14% at
+ff_hot, 3 of the 10 over 2% (listed in signoff/pending); the supply change
+stays within 0.52%.
 
 Bench times from the same run, taken from the times at which signoff wrote each
-run's files (tools/benchtimes.py). The whole CI run took 22.5 minutes on 8
-cores (165 CPU-minutes), against the 30 minutes that the project aims at.
+run's files (tools/benchtimes.py). The whole CI run took 22.7 minutes on 8
+cores (170 CPU-minutes), against the 30 minutes that the project aims at.
 Every bench at one corner ran under the 10 minutes that design review T9 asks
-for except the power-up ramp at tt, 19.7 minutes, which runs from the start
+for except the power-up ramp at tt, 20.0 minutes, which runs from the start
 beside the rest (listed in signoff/pending).
 
 | Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| spreadtrim | corestart | 3 | 31 | 91 |
-| spreadtrim | drift | 3 | 533 | 1406 |
-| spreadtrim | jitter | 3 | 147 | 254 |
+| spreadtrim | corestart | 3 | 32 | 92 |
+| spreadtrim | drift | 3 | 551 | 1543 |
+| spreadtrim | jitter | 3 | 124 | 234 |
 | spreadtrim | loop | 3 | 12 | 25 |
-| spreadtrim | osc | 33 | 244 | 5544 |
-| spreadtrim | supply | 3 | 476 | 1379 |
-| spreadtrim | trim | 3 | 472 | 1247 |
-| powerup | rampstart | 2 | 1183 | 2014 |
+| spreadtrim | osc | 33 | 264 | 5613 |
+| spreadtrim | supply | 3 | 490 | 1427 |
+| spreadtrim | trim | 3 | 458 | 1278 |
+| powerup | rampstart | 2 | 1201 | 2024 |
 
 The planted circuit fault (tests/faults/miller_plate_open.patch, the OTA's
 Miller capacitor plate drawn short of the output so that it is left open) is
