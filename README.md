@@ -151,7 +151,8 @@ its figures are made (design notes, Integration method and step, Run
 lengths).
 
 The power-up ramp row has its own configuration, signoff/powerup.toml, with
-the same cells and drawn layouts as signoff/spreadtrim.toml, so that CI starts
+the same cells and drawn layouts as signoff/spreadtrim.toml (both, and
+benches/crossings.toml, include signoff/oscillator.common.toml), so that CI starts
 its two long runs with the rest rather than after them (signoff runs a
 configuration's benches in the order of its rows, and the locked rows come
 first).
