@@ -432,7 +432,10 @@ which is what a shift in the share of the PTAT current would do (KP and its
 copies, M1 against M2), or an offset that scales with temperature. The
 contributors have not been traced by a sensitivity run yet, and the 0.05%
 numerical scatter of the drift figure (Drift figure precision) is small
-against these spreads. With the nominal bow at 1.9% no mismatch budget is
+against these spreads. Each of the 96 transients of these runs (calibration
+guides and the drift and supply points) was measured for its start and its
+pulses: all settled within 12.8 us of enable and none had a high or low time
+under 48.0% of the period. With the nominal bow at 1.9% no mismatch budget is
 left for drift; listed in signoff/pending.
 
 Sample rows at one corner

@@ -234,9 +234,10 @@ covers the finding so far; those items are also in signoff/pending.
        supply calibrated from a guide; the power-up ramp in its own
        configuration so that it starts with the rest (design notes, Run
        lengths)
-     - per-bench times of the final CI run in the README: 22.7 minutes in
-       all on a clean clone of commit 9100cc5; every bench at one corner
-       under 10 minutes except the power-up ramp at tt (20.0 minutes),
+     - per-bench times of the final CI run in the README: 22.9 minutes in
+       all on a clean clone of commit e2b0567; every bench at one corner
+       under 10 minutes except the power-up ramp at tt (19.7 minutes) and
+       the drift bench at its longest corner (600 s, the limit itself),
        listed in signoff/pending
    * - T10
      - OTA offset rule and its cost in phase margin

@@ -47,7 +47,7 @@ are not built yet (see signoff/pending).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9100cc5 on
+The figures below come from `.ci/run` on a clean clone of commit e2b0567 on
 2026-12-25, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
 (every failing item is in signoff/pending) and whose power-up and four cell
 configurations ended SIGNOFF PASS. Whole-oscillator figures use the extracted
@@ -99,22 +99,24 @@ ff_hot, 3 of the 10 over 2% (listed in signoff/pending); the supply change
 stays within 0.52%.
 
 Bench times from the same run, taken from the times at which signoff wrote each
-run's files (tools/benchtimes.py). The whole CI run took 22.7 minutes on 8
-cores (170 CPU-minutes), against the 30 minutes that the project aims at.
+run's files (tools/benchtimes.py). The whole CI run took 22.9 minutes on 8
+cores (171 CPU-minutes), against the 30 minutes that the project aims at.
 Every bench at one corner ran under the 10 minutes that design review T9 asks
-for except the power-up ramp at tt, 20.0 minutes, which runs from the start
-beside the rest (listed in signoff/pending).
+for except the power-up ramp at tt, 19.7 minutes, which runs from the start
+beside the rest, and the drift bench at its longest corner, which took 600 s,
+the limit itself (both listed in signoff/pending). The figures are the same
+as in the run of commit 9100cc5, whose runs took 22.7 minutes.
 
 | Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| spreadtrim | corestart | 3 | 32 | 92 |
-| spreadtrim | drift | 3 | 551 | 1543 |
-| spreadtrim | jitter | 3 | 124 | 234 |
-| spreadtrim | loop | 3 | 12 | 25 |
-| spreadtrim | osc | 33 | 264 | 5613 |
-| spreadtrim | supply | 3 | 490 | 1427 |
-| spreadtrim | trim | 3 | 458 | 1278 |
-| powerup | rampstart | 2 | 1201 | 2024 |
+| spreadtrim | corestart | 3 | 26 | 77 |
+| spreadtrim | drift | 3 | 600 | 1714 |
+| spreadtrim | jitter | 3 | 117 | 224 |
+| spreadtrim | loop | 3 | 10 | 21 |
+| spreadtrim | osc | 33 | 264 | 5233 |
+| spreadtrim | supply | 3 | 530 | 1577 |
+| spreadtrim | trim | 3 | 520 | 1413 |
+| powerup | rampstart | 2 | 1182 | 2102 |
 
 The planted circuit fault (tests/faults/miller_plate_open.patch, the OTA's
 Miller capacitor plate drawn short of the output so that it is left open) is
