@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
+.PHONY: layout plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -37,6 +37,16 @@ check-netlists:
 # copy of the locked limits; CI never runs this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# calibration engine outside signoff, each in its own folder under build/
+engine-bench:
+	python3 tools/logicbench.py bench
+
+engine-reset:
+	python3 tools/logicbench.py reset
+
+engine-flow:
+	python3 flow/engine_flow.py
 
 # recorded block runs, written to doc/records by tools/record.sh
 routpair-dc:
