@@ -45,6 +45,150 @@ are not built yet (see signoff/pending).
 | trim0 to trim6 | input | ROUT code; a set bit adds 2^k units; 52 is nominal |
 | clk | output | 1 MHz clock, high while C1 charges |
 
+## Calibration engine
+
+The calibration engine (rtl/cal_engine.sv) finds the trim code by a
+successive-approximation search that counts clock edges against a 32 MHz
+reference (ref_clk, 31.25 ns). osc_clk passes a two-flop synchroniser and an
+edge detector, so every counter runs on ref_clk, and rising edges are counted.
+A window of 32768 reference cycles (1.024 ms) holds 1024 edges at exactly
+1 MHz.
+
+When start rises, trim is set to 64 and the engine waits 2048 cycles (64 us),
+longer than the 50 us start-up limit, so that no window sees a settling
+clock. Each of seven steps, from bit 6 down to bit 0, sets its bit, waits 256
+cycles and counts edges over one window. The bit is kept when the count is
+1024 or more, because a clock that runs fast needs a larger ROUT. After
+2048 + 7 (256 + 32768) cycles (7.29 ms) the code is latched and done is
+asserted. Code and done hold while start stays high. When start falls, done is
+released and the engine returns to idle. A latched code is kept there, while a
+search that is cut short leaves trim at 64. The next rising edge of start
+begins a new search.
+
+The search ends on a code F, and the two codes that bracket the target were
+both counted on the way: F at the step of its lowest set bit and F + 1 at the
+step of its lowest clear bit. The engine stores the count of the last kept
+window and of the last rejected window, which are those two, and latches the
+code whose count is nearer 1024 (F on a tie). At F = 127 there is no F + 1,
+and 127 is latched. Code 0 is never counted, so at F = 0 its count is taken as
+code 1's plus CODE0_STEP (6 counts, since the count goes as 1/ROUT and
+1024/173 is 5.9). Code 1 is then latched when its count is 1021 or more, and
+code 0 otherwise. The error left is half a code step plus one count of window
+phase, about 0.39% at worst.
+
+A window count below 512 or above 2047 (a stopped clock, or one over 2 MHz)
+asserts error together with done at the end of that window, and trim returns
+to 64 and stays there until start falls. The edge counter saturates at 2048.
+
+rst_n clears every register at once and is released on ref_clk through a
+two-flop synchroniser. After reset trim is 64 and done and error are low.
+start has its own two-flop synchroniser, so a start held high through a reset
+begins a new search when the reset ends.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | 32 MHz reference clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | level; a search begins when it rises, and the engine returns to idle when it falls |
+| osc_clk | input | oscillator clock, asynchronous to ref_clk |
+| trim[6:0] | output | ROUT code, 64 after reset and until the search moves it |
+| done | output | code latched |
+| error | output | a window count outside 512 to 2047, asserted with done |
+
+| Register | Bits | Contents |
+|---|---|---|
+| reset_sync | 2 | release of rst_n on ref_clk |
+| start_sync | 2 | start synchroniser |
+| osc_sync | 3 | osc_clk synchroniser and edge detector |
+| state | 3 | IDLE, WAIT, SETTLE, COUNT, CHOOSE, DONE |
+| timer | 15 | cycles left in the wait, the settling time or the window |
+| step | 7 | bit under trial, one-hot |
+| code | 7 | trial code, then the latched code; drives trim |
+| edges | 12 | rising edges in the window |
+| count_kept | 11 | count of the last kept window, code F |
+| count_rejected | 11 | count of the last rejected window, code F + 1 |
+| done, error | 1 each | outputs |
+
+### Engine verification
+
+Three command benches in signoff/spreadtrim.toml judge the engine. None has
+corners, because a logic simulation has none and the flow script times its own
+two.
+
+engine_bench (benches/engine_bench.sv, run by tools/logicbench.py) simulates
+94 engines side by side in Icarus, each around its own copy of
+model/spreadtrim_model.sv. The bench writes an ideal ROUT table of 173 + code
+units of 2 kohm and gives every model IBR 1.19 uA, ICH 1.8 uA and TD 10 ns,
+with C scaled by the case's RC factor (1 gives 1 MHz at code 52). start is
+tied to en. The model's START (3 to 18 us) and the time at which start rises
+against ref_clk are drawn from a fixed seed (7). The cases are:
+
+- the slow end, RC factor 1.250 to 1.300 in steps of 0.001 (codes 7 to 0)
+- the fast end, RC factor 0.745 to 0.780 in steps of 0.001 (codes 127 to 115,
+  where 0.745 to 0.749 lie beyond code 127)
+- design review R6, an untrimmed 0.76885 MHz, run with TD 0 so that code 0
+  just reaches 1 MHz
+- design review R7, a model silent for 30, 40 and 50 us after en, with a best
+  code of 66
+- a stopped clock (en held low) and a clock of 2.5 MHz at code 52, each of
+  which must assert error with done and leave trim at 64
+- a reset 2.2 ms into a search with start held high, after which the new
+  search must find the right code
+
+A normal case must assert done within 8 ms of start (or of the end of the
+reset), raise no error, and end on the model's best code from the same table
+and parameters. A neighbour of the best code is accepted only when its error
+is within 2 counts (0.2%) of the best code's, because a window count lies
+within one count of the frequency times the window whatever the window's phase.
+Between codes 0 and 1 the bound grows by the difference between CODE0_STEP and
+the true step. Where the range reaches 1 MHz the error after trim must be
+within 0.5%. The sweep near RC factor 1.295 holds the case that R6 describes,
+code 1 at about 1022 counts against code 0. The bench prints failures and one
+line for each failing case.
+
+engine_reset (benches/engine_reset.sv) runs the RTL and, beside it, the gate
+netlist that Yosys synthesises for sky130_fd_sc_hd (the kit's functional cell
+models), through a search, a restart of start, and a second search with a
+reset in the middle. Every output bit that is unknown (x or z) at any time
+after the first reset ends is counted, and the two outputs are compared on
+each falling edge of ref_clk.
+
+engine_flow (flow/engine_flow.py with flow/config.mk and flow/cal_engine.sdc)
+runs the stock OpenROAD flow in $FLOW_HOME on platform sky130hd, reading the
+RTL with read_slang (SYNTH_HDL_FRONTEND = slang). The clock is 31.25 ns with a
+5% derate and 0.25 ns of uncertainty, and the flow repairs at a slow corner
+(ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V) with a hold margin of
+0.1 ns. start, osc_clk and rst_n are false paths, because each enters a
+synchroniser. The flow works in engine_flow under $SIGNOFF_DIR (build/engine_flow
+when run by `make engine-flow`). The script prints the detailed router's
+violation count and the worst setup and hold slack over both corners from
+OpenSTA on the final layout with its SPEF, and exits with no figure when the
+flow or a report fails.
+
+Icarus binds the model's ROUT_FILE override only to a literal, so both
+benches pass the table's name as a macro (ROUT_TABLE).
+
+The figures below come from `signoff sim signoff/spreadtrim.toml BENCH -j 1`
+on commit 6954c24 (logic simulation with the real-number model, and the
+flow's own layout of the engine; no transistor netlist is involved).
+engine_bench took 68 s, engine_reset 21 s and engine_flow 111 s.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| engine_bench | failing cases of 94 | 0 | 0 |
+| engine_bench | worst error after trim where the range reaches 1 MHz (%) | 0.5 | 0.294 |
+| engine_bench | latest done after start (ms) | 8 | 7.288 |
+| engine_reset | output bits unknown after reset, RTL or netlist | 0 | 0 |
+| engine_reset | falling edges where netlist and RTL differ | | 0 |
+| engine_route | violations after detailed routing | 0 | 0 |
+| engine_setup_slack | worst setup slack, slow and fast (ns) | 0 or more | 20.255 |
+| engine_hold_slack | worst hold slack, slow and fast (ns) | 0 or more | 0.092 |
+
+The routed engine has 623 cells (75 flip-flops and 79 hold buffers among them)
+on 10605 um2 of die. The planted logic fault (tests/faults/cal_engine_counts_swapped.patch)
+stores the kept and rejected counts in each other's registers, and
+engine_bench then reports 19 failing cases.
+
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit e2b0567 on
