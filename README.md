@@ -171,7 +171,7 @@ benches pass the table's name as a macro (ROUT_TABLE).
 The figures below come from `signoff sim signoff/spreadtrim.toml BENCH -j 1`
 on commit 6954c24 (logic simulation with the real-number model, and the
 flow's own layout of the engine; no transistor netlist is involved).
-engine_bench took 68 s, engine_reset 21 s and engine_flow 111 s.
+engine_bench took 69 s, engine_reset 22 s and engine_flow 108 s.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
