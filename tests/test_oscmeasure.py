@@ -226,3 +226,173 @@ def test_command_prints_trim_margin(tmp_path):
                              "--vdd", "1.8", "--code", "52"], capture_output=True, text=True, check=True)
     assert "needed_code = 74.5\n" in result.stdout
     assert "trim_margin_codes = 52.5\n" in result.stdout
+
+
+def edge_table(rise, fall, periods=2, step=10e-12, start=50e-9, high=100e-9, low=100e-9):
+    """A clock of linear edges, sampled every step, with the given full-swing rise and fall."""
+    corners = [(0.0, 0.0)]
+    moment = start
+    for _ in range(periods):
+        corners += [(moment, 0.0), (moment + rise, VDD), (moment + rise + high, VDD),
+                    (moment + rise + high + fall, 0.0)]
+        moment += rise + high + fall + low
+    corners.append((moment, 0.0))
+    table = {"time": [], "v(clk)": []}
+    moment = 0.0
+    segment = 0
+    while moment <= corners[-1][0]:
+        while corners[segment + 1][0] < moment:
+            segment += 1
+        (left, before), (right, after) = corners[segment], corners[segment + 1]
+        share = (moment - left) / (right - left) if right > left else 1.0
+        table["time"].append(moment)
+        table["v(clk)"].append(before + share * (after - before))
+        moment += step
+    return table
+
+
+def test_edges_of_a_known_clock():
+    # 10 to 90% of a linear full-swing edge is 0.8 of it
+    figures = oscmeasure.edge_figures(edge_table(rise=250e-12, fall=125e-12), VDD)
+    assert figures["rise_ns"] == pytest.approx(0.2, rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(0.1, rel=0.01)
+    assert figures["edges"] == 4
+
+
+@pytest.mark.parametrize("rises", [(250e-12, 500e-12), (500e-12, 250e-12)])
+def test_edges_take_the_slowest_in_either_order(rises):
+    first, second = edge_table(rise=rises[0], fall=125e-12, periods=1), edge_table(rise=rises[1], fall=125e-12,
+                                                                                   periods=1)
+    offset = first["time"][-1] + 10e-12
+    table = {"time": first["time"] + [moment + offset for moment in second["time"]],
+             "v(clk)": first["v(clk)"] + second["v(clk)"]}
+    figures = oscmeasure.edge_figures(table, VDD)
+    assert figures["rise_ns"] == pytest.approx(0.4, rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_edges_read_against_the_supply():
+    table = edge_table(rise=250e-12, fall=250e-12)
+    table["v(clk)"] = [value * 1.98 / VDD for value in table["v(clk)"]]
+    figures = oscmeasure.edge_figures(table, 1.98)
+    assert figures["rise_ns"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_runt_is_no_edge():
+    table = edge_table(rise=250e-12, fall=125e-12, periods=1)
+    # a pulse to half the supply and back, after the full period
+    for index, moment in enumerate(table["time"]):
+        if 500e-9 < moment < 500.5e-9:
+            table["v(clk)"][index] = VDD / 2
+    table["time"].append(table["time"][-1] + 1e-9)
+    table["v(clk)"].append(0.0)
+    figures = oscmeasure.edge_figures(table, VDD)
+    assert figures["edges"] == 2
+
+
+def test_edge_in_one_step_fails():
+    table = edge_table(rise=250e-12, fall=125e-12, step=3e-9)
+    with pytest.raises(oscmeasure.MeasureError, match="too few"):
+        oscmeasure.edge_figures(table, VDD)
+
+
+def test_clock_without_a_falling_edge_fails():
+    table = edge_table(rise=250e-12, fall=125e-12, periods=1)
+    table["v(clk)"] = [VDD if moment > 100e-9 else value for moment, value in zip(table["time"], table["v(clk)"])]
+    with pytest.raises(oscmeasure.MeasureError, match="falling"):
+        oscmeasure.edge_figures(table, VDD)
+
+
+def test_edges_need_the_clock_column():
+    table = edge_table(rise=250e-12, fall=125e-12)
+    table["v(out)"] = table.pop("v(clk)")
+    with pytest.raises(oscmeasure.MeasureError, match="no column"):
+        oscmeasure.edge_figures(table, VDD)
+
+
+def test_command_prints_edges(tmp_path):
+    write(edge_table(rise=250e-12, fall=125e-12), tmp_path / "clock_edge.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "clock_edge.txt"),
+                             "--vdd", "1.8", "--edges"], capture_output=True, text=True, check=True)
+    assert "rise_ns = 0.2\n" in result.stdout
+    assert "fall_ns = 0.1\n" in result.stdout
+
+
+def test_command_fails_on_garbled_edges():
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(CASES / "osc_garbled.txt"),
+                             "--vdd", "1.8", "--edges"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "oscmeasure:" in result.stderr
+
+
+def clock_after_shutdown(current):
+    """The known clock, with points every 0.5 us and the given supply current until en rises at 2 us."""
+    table = clock_table([1.0e-6] * 30, 0.5)
+    for name, values in (("time", [0.5e-6, 1.0e-6, 1.5e-6]), ("v(clk)", [0.0] * 3), ("v(en)", [0.0] * 3),
+                         ("i(vmeas)", [0.0] * 3)):
+        table[name][1:1] = values
+    table["i(vmeas)"][:5] = [current] * 5
+    return table
+
+
+def test_shutdown_current_before_en():
+    table = clock_after_shutdown(0.1e-6)
+    assert oscmeasure.shutdown_current(table, VDD) == pytest.approx(0.1e-6, rel=1e-6)
+    assert oscmeasure.clock_figures(table, VDD)["idd_ua"] == pytest.approx(25.0, abs=0.01)
+
+
+def shutdown_table(currents, enable_at=2e-6):
+    times = [enable_at * index / (len(currents) - 1) for index in range(len(currents))]
+    return {"time": times + [enable_at + 1e-9, enable_at + 1e-6],
+            "v(en)": [0.0] * len(currents) + [VDD, VDD],
+            "i(vmeas)": currents + [20e-6, 20e-6]}
+
+
+def test_shutdown_current_is_the_mean_over_trap_ringing():
+    currents = [94e-9 if index % 2 else 101e-9 for index in range(401)]
+    assert oscmeasure.shutdown_current(shutdown_table(currents), VDD) == pytest.approx(97.5e-9, rel=1e-3)
+
+
+def test_shutdown_current_stops_before_en_moves():
+    # the current that en's edge couples into the supply is left out
+    table = shutdown_table([3e-6] * 101)
+    table["time"][-2:] = [2.00001e-6, 2.0001e-6]
+    table["v(en)"][-2:] = [0.01, 0.2]
+    table["i(vmeas)"][-2:] = [-5e-6, -30e-6]
+    assert oscmeasure.shutdown_current(table, VDD) == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_shutdown_current_still_moving_fails():
+    currents = [1e-6 - 0.5e-6 * index / 100 for index in range(101)]
+    with pytest.raises(oscmeasure.MeasureError, match="moves"):
+        oscmeasure.shutdown_current(shutdown_table(currents), VDD)
+
+
+def test_shutdown_current_needs_en_low_at_the_start():
+    table = shutdown_table([0.1e-6] * 101)
+    table["v(en)"] = [VDD] * len(table["v(en)"])
+    with pytest.raises(oscmeasure.MeasureError, match="not low"):
+        oscmeasure.shutdown_current(table, VDD)
+
+
+def test_shutdown_current_needs_the_supply_column():
+    table = shutdown_table([0.1e-6] * 101)
+    del table["i(vmeas)"]
+    with pytest.raises(oscmeasure.MeasureError, match="no column"):
+        oscmeasure.shutdown_current(table, VDD)
+
+
+def test_command_prints_shutdown_current(tmp_path):
+    write(clock_after_shutdown(0.1e-6), tmp_path / "osc.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "osc.txt"),
+                             "--vdd", "1.8", "--shutdown"], capture_output=True, text=True, check=True)
+    assert "freq_mhz = 1\n" in result.stdout
+    assert "shutdown_na = 100\n" in result.stdout
+
+
+def test_command_fails_when_en_rises_at_once(tmp_path):
+    write(clock_table([1.0e-6] * 30, 0.5), tmp_path / "osc.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "osc.txt"),
+                             "--vdd", "1.8", "--shutdown"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "shutdown current" in result.stderr

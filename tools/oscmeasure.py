@@ -13,6 +13,15 @@ TARGET_MHZ = 1.0
 FIXED_UNITS = 173
 TRIM_CODES = 128
 SETTLE_BAND = 0.01
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+# points that an edge must hold between its 10% and 90% crossings to be timed
+EDGE_POINTS = 4
+# en counts as low until it has moved by this share of the supply
+ENABLE_STILL = 0.001
+# the two halves of the time with en low must agree within this share, or within 0.1 nA
+SHUTDOWN_DRIFT = 0.05
+SHUTDOWN_FLOOR = 1e-10
 
 
 class MeasureError(Exception):
@@ -160,6 +169,72 @@ def ramp_figures(table, vdd, clock="v(clk)"):
     return {"freq_mhz": 1e-6 / final, "first_edge_us": rises[0] * 1e6, "edges": len(rises)}
 
 
+def edge_times(time, values, vdd):
+    """10-90% times of every full rising and falling edge, each with the points between its crossings."""
+    low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
+    rises, falls = [], []
+    rise_start = fall_start = None
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+
+        def at(level):
+            return time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+
+        if before < low <= after:
+            rise_start = (at(low), index)
+        if before > high >= after:
+            fall_start = (at(high), index)
+        if before < high <= after and rise_start is not None:
+            rises.append((at(high) - rise_start[0], index - rise_start[1]))
+            rise_start = None
+        if before > low >= after and fall_start is not None:
+            falls.append((at(low) - fall_start[0], index - fall_start[1]))
+            fall_start = None
+
+        # a pulse that turns back before the far level is no edge
+        if before > low >= after:
+            rise_start = None
+        if before < high <= after:
+            fall_start = None
+    return rises, falls
+
+
+def edge_figures(table, vdd, clock="v(clk)"):
+    """Slowest 10-90% rise and fall of the clock."""
+    rises, falls = edge_times(column(table, "time"), column(table, clock), vdd)
+    if not rises or not falls:
+        raise MeasureError(f"{len(rises)} full rising and {len(falls)} full falling clock edges, need one of each")
+    points = min(count for _, count in rises + falls)
+    if points < EDGE_POINTS:
+        raise MeasureError(f"an edge holds {points} points between 10% and 90%, too few to time it")
+    return {
+        "rise_ns": 1e9 * max(span for span, _ in rises),
+        "fall_ns": 1e9 * max(span for span, _ in falls),
+        "edges": len(rises) + len(falls),
+    }
+
+
+def shutdown_current(table, vdd, enable="v(en)", supply="i(vmeas)"):
+    """Mean supply current from the start of the run until en first moves."""
+    time, values, current = column(table, "time"), column(table, enable), column(table, supply)
+    if values[0] > EDGE_LOW * vdd:
+        raise MeasureError("en is not low at the start of the run")
+    still = values[0] + ENABLE_STILL * vdd
+    moved = next((index for index, value in enumerate(values) if value > still), None)
+    if moved is None:
+        raise MeasureError("en never rises")
+    if moved < 3:
+        raise MeasureError("en rises before the run holds a shutdown current")
+
+    stop = time[moved - 1]
+    middle = (time[0] + stop) / 2
+    first, second = average(time, current, time[0], middle), average(time, current, middle, stop)
+    mean = average(time, current, time[0], stop)
+    if abs(second - first) > max(SHUTDOWN_DRIFT * abs(mean), SHUTDOWN_FLOOR):
+        raise MeasureError(f"the supply current moves from {first * 1e9:.4g} to {second * 1e9:.4g} nA with en low")
+    return mean
+
+
 def settle_time(table, name, figures, band):
     """Final value of a probed node and its settling time, from means over each clock period."""
     time, values = column(table, "time"), column(table, name)
@@ -189,6 +264,8 @@ def main():
     parser.add_argument("--prefix", default="")
     parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
     parser.add_argument("--ramp", action="store_true", help="supply ramp: first edge and final frequency only")
+    parser.add_argument("--edges", action="store_true", help="clock edges only: slowest 10-90%% rise and fall")
+    parser.add_argument("--shutdown", action="store_true", help="also print the supply current before en rises")
     parser.add_argument("--code", type=int, help="the run's trim code: also print the code needed for 1 MHz")
     parser.add_argument("--final", type=int, default=FINAL_PERIODS,
                         help="periods at the end of the run whose mean gives the final frequency")
@@ -207,6 +284,11 @@ def main():
             for name in ("freq_mhz", "first_edge_us", "edges"):
                 print(f"{prefix}{name} = {figures[name]:.6g}")
             continue
+        if args.edges:
+            figures = edge_figures(table, float(args.vdd))
+            for name in ("rise_ns", "fall_ns", "edges"):
+                print(f"{prefix}{name} = {figures[name]:.6g}")
+            continue
         figures = clock_figures(table, float(args.vdd), final_periods=args.final)
         for name in ("freq_mhz", "untrimmed_error_pct", "settle_us", "duty_pct", "idd_ua", "period_ns",
                      "min_pulse_pct"):
@@ -222,6 +304,8 @@ def main():
             print(f"vx_settle_us = {vx_settle * 1e6:.6g}")
             print(f"vth_v = {vth:.6g}")
             print(f"vth_settle_us = {vth_settle * 1e6:.6g}")
+        if args.shutdown:
+            print(f"{prefix}shutdown_na = {shutdown_current(table, float(args.vdd)) * 1e9:.6g}")
 
 
 if __name__ == "__main__":
