@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -27,6 +27,16 @@ test: check-netlists $(VENV)/bin/pytest
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==9.0.2
+
+# matplotlib for the datasheet plots, pinned, in the same venv
+$(VENV)/.matplotlib: $(VENV)/bin/pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	touch $@
+
+# datasheet plots into doc/plots from a signoff run's folder, or from several signoff sim folders
+PLOT_RUN ?= build/signoff/spreadtrim
+datasheet-plots: $(VENV)/.matplotlib
+	$(PYTHON) tools/plots.py $(PLOT_RUN) --out doc/plots
 
 netlists:
 	python3 cells/gen_routpair.py
