@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock routpair-dc refcore-dc disable ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -57,6 +57,9 @@ refcore-dc:
 
 disable:
 	tools/record.sh disable tt
+
+clock-edge:
+	tools/record.sh clock_edge tt ss_cold ff_hot
 
 ota-block:
 	tools/record.sh ota_block tt ss_cold ff_hot
