@@ -104,8 +104,8 @@ covers the finding so far; those items are also in signoff/pending.
    * - R13
      - Disable in the high phase cuts the last pulse short
      - Low
-     - None in the circuit; the datasheet will say that the last pulse can be
-       short
+     - None in the circuit; the datasheet (Shutdown and disable) says that
+       the last pulse can be short
      - make disable (recorded in doc/records/disable.txt): en falling 200 ns
        into the high phase leaves a last pulse of 201 ns against 502 ns
    * - S1
@@ -197,7 +197,8 @@ covers the finding so far; those items are also in signoff/pending.
    * - T5
      - The trim cannot reach every part at the stacked corners
      - Medium
-     - Mismatch cut of T3; the share out of reach is to be counted
+     - Mismatch cut of T3; the share out of reach (0 of 20 samples) is
+       stated in the datasheet
      - trim_reach row (8 codes of margin at tt over the spread samples); make
        trim-reach at ss and ff, 1.8 V, 27 C, 10 samples each (trim_reach
        record): every sample reached, ss needing codes 1.1 to 6.9 and ff about

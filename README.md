@@ -76,6 +76,12 @@ res and cap low).
 | power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row in powerup.toml | 0.7 to 1.4 | 1.007 | 0.778 | not in CI | met at tt and ss_cold |
 | model_agreement, calibration_error, calibration_time, engine rows | | | | | not built, pending |
 
+The project rows shutdown_current (supply current with en low, at most
+5000 nA in every sample, from the osc runs before en rises) and clock_rise
+and clock_fall (10 to 90% at the clock load, at most 0.5 ns, clock_edge
+bench) came after that run. Their figures so far are in doc/datasheet.md:
+98 nA at tt and 3.0 uA at ff_hot, and edges of 0.065 to 0.142 ns.
+
 The drift and supply benches hold the code that a guide run at the nominal
 code predicts from the routpair table at 1.8 V and 27 C, which leaves out the
 part of the period that does not scale with ROUT: at ss_cold it is code 5 and
@@ -137,9 +143,10 @@ that everything that failed is listed in signoff/pending.
 | `make test` | makes its own venv with pytest under build/, then the measurement scripts' tests and the generated netlist check |
 | `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
 | `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make routpair-dc`, `make refcore-dc`, `make disable`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
+| `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
 | `make mismatch`, `make trim-reach`, `make crossings` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, and the crossings (benches/crossings.toml) |
 | `make lock` | copies the locked limits from the shared lock folder |
+| `make datasheet-plots` | installs matplotlib into build/venv and draws doc/plots from a signoff run's folder (`PLOT_RUN`, default build/signoff/spreadtrim) |
 
 Benches are plain ngspice decks in benches/. The trim, drift and supply
 benches are commands (tools/oscbench.py) that simulate through signoff's
@@ -166,4 +173,5 @@ planted layout fault (tests/faults/discharge_source_on_ich.patch) is in
 timing.toml.
 
 Design notes are in doc/design_notes.rst, the review table in
-doc/design_review.rst, and the block records in doc/records.
+doc/design_review.rst, the block records in doc/records, and the datasheet in
+doc/datasheet.md.
