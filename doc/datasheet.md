@@ -112,6 +112,12 @@ extracted cells.
 | F | `signoff run signoff/powerup.toml` in CI on the clone of run A (rampstart bench) | nominal, tt and ss_cold |
 | G | the final CI run, with the calibration engine and the model | to be filled |
 
+The osc bench's 3 ns step crosses a clock edge in one step, so the edges come
+from run B. A check run outside CI, the osc deck at tt with breakpoints every
+10 ps for 60 ns either side of a falling and a rising edge near 20 us, gave
+69.4 and 97.2 ps on the whole oscillator with the extracted core, against 69.5
+and 97.3 ps in run B.
+
 ## Electrical characteristics
 
 Typical is the tt corner without mismatch. Minimum and maximum are taken over
