@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -33,10 +33,11 @@ $(VENV)/.matplotlib: $(VENV)/bin/pytest
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
 	touch $@
 
-# datasheet plots into doc/plots from a signoff run's folder, or from several signoff sim folders
+# datasheet plots into doc/plots from a signoff run's folder, or from several signoff sim folders;
+# the temperature plot also draws the drift-sweep records that exist
 PLOT_RUN ?= build/signoff/spreadtrim
 datasheet-plots: $(VENV)/.matplotlib
-	$(PYTHON) tools/plots.py $(PLOT_RUN) --out doc/plots
+	$(PYTHON) tools/plots.py $(PLOT_RUN) --out doc/plots --sweep $(wildcard doc/records/drift_sweep_*.txt)
 
 netlists:
 	python3 cells/gen_routpair.py
@@ -90,6 +91,14 @@ mismatch: layout
 	tools/record.sh -n osc_mismatch_corners -s 20 -r 31 osc ss_cold ff_hot
 	tools/record.sh -n drift_mismatch -s 5 -r 31 drift ss_cold ff_hot
 	tools/record.sh -n supply_mismatch -s 5 -r 31 supply ss_cold ff_hot
+
+# frequency from -40 to 125 C in 15 to 30 C steps at the code that the drift bench of the CI
+# run of e2b0567 held at each corner, one ngspice at a time (about 20 minutes a corner)
+SWEEP_TEMPS := -40,-20,0,27,50,75,100,125
+drift-sweep: layout
+	RECORD_JOBS=1 tools/record.sh -n drift_sweep_tt -a code=51 -a temp=$(SWEEP_TEMPS) drift_sweep tt
+	RECORD_JOBS=1 tools/record.sh -n drift_sweep_ss_cold -a code=5 -a temp=$(SWEEP_TEMPS) drift_sweep ss_cold
+	RECORD_JOBS=1 tools/record.sh -n drift_sweep_ff_hot -a code=118 -a temp=$(SWEEP_TEMPS) drift_sweep ff_hot
 
 # codes that the parts need at 1.8 V and 27 C at the stacked process corners
 trim-reach: layout

@@ -109,8 +109,30 @@ def label(corner, judged, row, unit):
 
 # plots
 
-def frequency_temperature(runs, judged, path):
+def sweep_record(path):
+    """Corner, code and (temperature, frequency) points of a drift_sweep record in doc/records."""
+    corner, code, points = None, None, []
+    temperature = None
+    for line in Path(path).read_text().splitlines():
+        heading = re.match(r"^### (\w+?)_code_([\d.]+)_temp_(-?[\d.]+)", line)
+        if heading:
+            corner, code, temperature = heading.group(1), float(heading.group(2)), float(heading.group(3))
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) == "freq_mhz" and temperature is not None:
+            points.append((temperature, float(match.group(2))))
+            temperature = None
+    if not points:
+        raise PlotError(f"{path} holds no swept frequency")
+    return corner, code, sorted(points)
+
+
+def frequency_temperature(runs, judged, path, sweeps=()):
     figure, axes = new_axes("temperature (C)", "frequency (MHz)")
+    swept = {}
+    for record in sweeps:
+        corner, code, points = sweep_record(record)
+        swept[corner] = (code, points)
     for corner in CORNERS:
         folder = run_folder(runs, "drift", corner)
         figures = printed_figures(folder / "command.log")
@@ -119,10 +141,20 @@ def frequency_temperature(runs, judged, path):
         if len(temperatures) != len(frequencies):
             raise PlotError(f"{folder / 'drift.sp'} sets {len(temperatures)} temperatures, expected 3")
         supply = deck_settings(folder / "drift.sp", "alterparam supply=")[0]
-        axes.plot(temperatures, frequencies, "o-", color=COLOURS[corner],
-                  label=f"{label(corner, judged, 'drift', '%')}, code {figures['code']:.0f}, {supply:g} V")
+        name = f"{label(corner, judged, 'drift', '%')}, code {figures['code']:.0f}, {supply:g} V"
+
+        # a sweep draws the line and the drift bench's three points stay as circles on it
+        if corner in swept:
+            code, points = swept[corner]
+            if code != figures["code"]:
+                raise PlotError(f"the sweep at {corner} holds code {code:.0f}, the drift bench {figures['code']:.0f}")
+            axes.plot([point[0] for point in points], [point[1] for point in points], ".-", color=COLOURS[corner],
+                      linewidth=1.0, label=name)
+            axes.plot(temperatures, frequencies, "o", color=COLOURS[corner], markerfacecolor="none")
+        else:
+            axes.plot(temperatures, frequencies, "o-", color=COLOURS[corner], label=name)
     axes.axhline(TARGET_MHZ, color="grey", linewidth=0.8)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="best")
     save(figure, path)
 
 
@@ -257,6 +289,7 @@ def main():
                         help="signoff's folder of a run, e.g. build/signoff/spreadtrim, or of signoff sim runs")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS))
+    parser.add_argument("--sweep", nargs="*", default=[], help="drift_sweep records for the temperature plot")
     args = parser.parse_args()
     for run in args.runs:
         if not (run / "spec").is_dir():
@@ -268,7 +301,10 @@ def main():
     failed = []
     for name in args.only or PLOTS:
         try:
-            PLOTS[name](args.runs, judged, args.out / f"{name}.png")
+            if name == "frequency_temperature":
+                frequency_temperature(args.runs, judged, args.out / f"{name}.png", args.sweep)
+            else:
+                PLOTS[name](args.runs, judged, args.out / f"{name}.png")
         except (PlotError, oscmeasure.MeasureError, KeyError) as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed.append(name)

@@ -27,8 +27,8 @@ idle capacitor some 18 to 42 ns after each phase change, and drives clk. clk
 is high while C1 charges.
 
 ROUT1 and ROUT2 are each 173 fixed and 127 trim units of about 2 kOhm. Bit k
-of the trim code adds 2^k units, so the code spans 0.769 to 1.333 of the
-nominal 225 units. Code 52 centres the clock at tt. The calibration engine
+of the trim code adds 2^k units, so ROUT spans 0.769 to 1.333 of its nominal
+225 units. Code 52 centres the clock at tt. The calibration engine
 counts clk cycles against a 32 MHz reference clock and sets the code by a
 successive-approximation search (see Calibration).
 
@@ -55,8 +55,8 @@ quarter of its working value, and the first clock edge follows.
 |---|---|---|
 | vdd | supply | 1.6 to 1.98 V |
 | vss | supply | ground |
-| en | input | enable, active high; low stops the clock at once and holds clk low |
-| trim0 to trim6 | input | ROUT code at CMOS levels, bit k adds 2^k units; code 52 is nominal |
+| en | input | enable, active high. Low stops the clock at once and holds clk low |
+| trim0 to trim6 | input | ROUT code at CMOS levels, bit k adds 2^k units. Code 52 is nominal |
 | clk | output | 1 MHz clock, rail to rail |
 
 The calibration engine (cal_engine) is a separate synthesised block in the
@@ -104,13 +104,14 @@ extracted cells.
 | Run | Made by | Samples |
 |---|---|---|
 | A | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit e2b0567 (osc, trim, drift, supply, jitter benches) | osc: nominal and samples 1 to 10 at each corner; other benches nominal |
-| A' | the osc tables of run A, measured again with `tools/oscmeasure.py --shutdown`, which CI now runs as the osc bench's post script | as run A |
+| A' | the osc tables of run A, measured again with `tools/oscmeasure.py --shutdown`, the osc bench's post script in CI from this revision on | as run A |
 | B | `make clock-edge` (clock_edge bench, doc/records/clock_edge.txt): the latch as schematic, the drawn timing cell extracted, set and reset driven through 2 kOhm with 0.3 ns edges, 5 ps step | nominal |
 | C | `make mismatch` (drift_mismatch and supply_mismatch records) | 5 samples, seed 31, at ss_cold and ff_hot |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
 | F | `signoff run signoff/powerup.toml` in CI on the clone of run A (rampstart bench) | nominal, tt and ss_cold |
 | G | the final CI run, with the calibration engine and the model | to be filled |
+| H | `make drift-sweep` (drift_sweep bench, drift_sweep records): the osc deck at the code that run A's drift bench held, one run at each of -40, -20, 0, 27, 50, 75, 100 and 125 C at the corner's supply | nominal |
 
 The osc bench's 3 ns step crosses a clock edge in one step, so the edges come
 from run B. A check run outside CI, the osc deck at tt with breakpoints every
@@ -135,7 +136,7 @@ signoff/spreadtrim.toml) or "stretch".
 | Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.17 | 0.43 | 0.52 | % | 1 | A, C |
 | Start-up | en to within 1% of the final frequency | 2.9 | 5.7 | 12.8 | us | 50 | A |
 | Supply current, running | clk at its load | 11.2 | 18.4 | 32.0 | uA | 70 at typical | A |
-| Shutdown current | en low | 0.0095 | 0.098 | 3.01 | uA | 5, project | A' |
+| Shutdown current | en low | 9.5 | 97.6 | 3007 | nA | 5000, project | A' |
 | clk rise time | 10 to 90% | 0.086 | 0.097 | 0.142 | ns | 0.5, project | B |
 | clk fall time | 90 to 10% | 0.065 | 0.069 | 0.086 | ns | 0.5, project | B |
 | Duty cycle | | 49.64 | 49.98 | 50.56 | % | 47 to 53, stretch | A |
@@ -215,11 +216,14 @@ from either end of the range (run A, trim_reach row, limit 8).
 
 ## Temperature and supply
 
-![Frequency against temperature at each corner's supply, at the code that the drift bench holds. Only -40, 27 and 125 C are run. Run A, drift bench, extracted core.](plots/frequency_temperature.png)
+![Frequency against temperature at each corner's supply, at the code that the drift bench holds. Lines are run H, circles run A's drift bench at -40, 27 and 125 C. Extracted core.](plots/frequency_temperature.png)
 
 The temperature curve is a bow. ROUT's second-order coefficient leaves about
-0.8% that the linear PTAT weight cannot remove, and at every corner the
-frequency at 27 C lies above both ends.
+0.8% that the linear PTAT weight cannot remove. The sweep of run H puts the
+peak near 50 C, and no swept temperature lies further from the 27 C value
+than -40 C or 125 C, so the three temperatures of the drift bench give the
+drift figure. Run H repeats run A's drift frequencies at -40, 27 and 125 C
+to within 0.001%.
 
 ![Frequency against supply at each corner's temperature, at the code that the supply bench holds. Run A, supply bench, extracted core.](plots/frequency_supply.png)
 
