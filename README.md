@@ -144,7 +144,7 @@ that everything that failed is listed in signoff/pending.
 | `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
 | `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
-| `make mismatch`, `make trim-reach`, `make crossings` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, and the crossings (benches/crossings.toml) |
+| `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), and the frequency from -40 to 125 C in eight steps at the drift bench's codes |
 | `make lock` | copies the locked limits from the shared lock folder |
 | `make datasheet-plots` | installs matplotlib into build/venv and draws doc/plots from a signoff run's folder (`PLOT_RUN`, default build/signoff/spreadtrim) |
 

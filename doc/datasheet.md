@@ -220,10 +220,10 @@ from either end of the range (run A, trim_reach row, limit 8).
 
 The temperature curve is a bow. ROUT's second-order coefficient leaves about
 0.8% that the linear PTAT weight cannot remove. The sweep of run H puts the
-peak near 50 C, and no swept temperature lies further from the 27 C value
-than -40 C or 125 C, so the three temperatures of the drift bench give the
-drift figure. Run H repeats run A's drift frequencies at -40, 27 and 125 C
-to within 0.001%.
+peak between 27 and 50 C, and no swept temperature lies further from the
+27 C value than -40 C or 125 C, so the three temperatures of the drift bench
+give the drift figure. Run H repeats run A's drift frequencies at -40, 27
+and 125 C to the six digits printed.
 
 ![Frequency against supply at each corner's temperature, at the code that the supply bench holds. Run A, supply bench, extracted core.](plots/frequency_supply.png)
 
