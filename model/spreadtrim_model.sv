@@ -7,7 +7,8 @@ module spreadtrim_model #(
     parameter real ICH = 1.8e-6,      // charge current (A)
     parameter real C = 1.68e-12,      // timing capacitor, parasitics included (F)
     parameter real TD = 10e-9,        // comparator and latch delay, hysteresis included (s)
-    parameter real START = 5e-6       // enable to the first ramp (s)
+    parameter real START = 5e-6,      // enable to the first ramp (s)
+    parameter string CODE_FILE = ""   // optional IBR, ICH, C and TD per code, one line a code
 ) (
     input  logic       en,
     input  logic [6:0] trim,
@@ -15,6 +16,10 @@ module spreadtrim_model #(
 );
 
     real rout [0:127];
+    real ibr [0:127];
+    real ich [0:127];
+    real c [0:127];
+    real td [0:127];
     real half_period;
     int  phase;
 
@@ -31,11 +36,32 @@ module spreadtrim_model #(
         $fclose(file);
     end
 
+    // IBR, ICH, C and TD, per code when CODE_FILE is given
+    initial begin
+        int file;
+        int code;
+        for (code = 0; code < 128; code++) begin
+            ibr[code] = IBR;
+            ich[code] = ICH;
+            c[code] = C;
+            td[code] = TD;
+        end
+        if (CODE_FILE != "") begin
+            file = $fopen(CODE_FILE, "r");
+            if (file == 0) $fatal(1, "spreadtrim_model: cannot open %s", CODE_FILE);
+            for (code = 0; code < 128; code++)
+                if ($fscanf(file, "%f %f %f %f", ibr[code], ich[code], c[code], td[code]) != 4
+                    || ibr[code] <= 0.0 || ich[code] <= 0.0 || c[code] <= 0.0 || td[code] < 0.0)
+                    $fatal(1, "spreadtrim_model: %s has no IBR, ICH, C and TD for code %0d", CODE_FILE, code);
+            $fclose(file);
+        end
+    end
+
     // T = 2 (C VTH / ICH + TD), VTH = ROUT IBR, trim read at the start of each ramp
     function automatic real half_period_s(input logic [6:0] code);
         real vth;
-        vth = rout[code] * IBR;
-        return C * vth / ICH + TD;
+        vth = rout[code] * ibr[code];
+        return c[code] * vth / ich[code] + td[code];
     endfunction
 
     initial clk = 1'b0;
