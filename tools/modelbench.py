@@ -72,7 +72,7 @@ def side_ramps(time, starts, capacitor, vo1, ends):
 
 def ramp_figures(table, supply, skipped=RAMPS_SKIPPED, measured=RAMPS_MEASURED):
     """Mean ramp of c1 and c2 from the phase edge to the capacitor reaching vo1, mean delay from
-    there to the next phase edge, threshold at the crossing and mean ich level on the ramp."""
+    there to the next phase edge, and mean ich level on the ramp."""
     time = oscmeasure.column(table, "time")
     level = supply / 2
     phib = oscmeasure.crossings(time, oscmeasure.column(table, "v(phib)"), level, False)
@@ -80,19 +80,21 @@ def ramp_figures(table, supply, skipped=RAMPS_SKIPPED, measured=RAMPS_MEASURED):
     vo1 = oscmeasure.column(table, "v(vo1)")
     ich = oscmeasure.column(table, "v(ich)")
 
-    chosen = []
+    sides = []
     for name, starts, ends in (("v(vc1)", phib, phi), ("v(vc2)", phi, phib)):
         ramps = side_ramps(time, starts, oscmeasure.column(table, name), vo1, ends)
         if len(ramps) < skipped + measured:
             raise MeasureError(f"{len(ramps)} complete ramps of {name}, {skipped + measured} needed")
-        chosen += ramps[skipped:]
+        sides.append(ramps[skipped:])
 
-    count = len(chosen)
+    # each capacitor is weighted alike, because a period holds one ramp of each
+    def mean(value):
+        return sum(sum(value(*ramp) for ramp in ramps) / len(ramps) for ramps in sides) / len(sides)
+
     return {
-        "ramp_s": sum(cross - start for start, cross, _ in chosen) / count,
-        "td_s": sum(end - cross for _, cross, end in chosen) / count,
-        "vth_v": sum(oscmeasure.average(time, vo1, cross - 10e-9, cross) for _, cross, _ in chosen) / count,
-        "ich_v": sum(oscmeasure.average(time, ich, start, cross) for start, cross, _ in chosen) / count,
+        "ramp_s": mean(lambda start, cross, end: cross - start),
+        "td_s": mean(lambda start, cross, end: end - cross),
+        "ich_v": mean(lambda start, cross, end: oscmeasure.average(time, ich, start, cross)),
     }
 
 
@@ -118,8 +120,8 @@ def ramp_lines(supply, code, period_us, name):
 
 
 def ramp_bench(directory, supply, table, codes):
-    """Start-up delay from en, then c1 ramps from the operating point, first at the nominal code
-    and then, with run lengths scaled from its period, at the other codes."""
+    """Start-up delay from en, then ramps from the operating point, first at the nominal code and
+    then, with run lengths scaled from its period, at the other codes."""
     body = (ROOT / "benches" / "model_ramp.sp").read_text().splitlines()[1:]
     head = header_lines("model ramp") + [f".param supply={supply}", f".param {bits(NOMINAL_CODE)}"] + body
     hold = ["set wr_singlescale", "set wr_vecnames", "save en vc1 vc2 vo1 phi phib ich",
@@ -202,6 +204,17 @@ def write_code_file(found, table, path):
     return path
 
 
+def block_parameters(table, ramps, core):
+    """IBR, ICH, C and TD at each code that the block benches ran: C is the effective capacitance
+    that the measured ramp gives with ICH and VTH = ROUT IBR."""
+    found = {}
+    for code in ramps:
+        vth = 1e3 * table[code] * core[code]["ibr"]
+        found[code] = {"ibr": core[code]["ibr"], "ich": core[code]["ich"],
+                       "c": core[code]["ich"] * ramps[code]["ramp_s"] / vth, "td": ramps[code]["td_s"]}
+    return found
+
+
 def parameters(directory, supply, codes=CODES):
     """Write the ROUT file and the per-code file, and return the model's parameters for this
     corner, from the routpair table, the ramp bench and the core bench at each of codes."""
@@ -210,13 +223,8 @@ def parameters(directory, supply, codes=CODES):
     table = oscbench.rout_table(directory)
     start, ramps = ramp_bench(directory, supply, table, codes)
     core = core_bench(directory, supply, {code: ramps[code]["ich_v"] for code in codes})
+    found = block_parameters(table, ramps, core)
 
-    found = {}
-    for code in codes:
-        vth = 1e3 * table[code] * core[code]["ibr"]
-        found[code] = {"ibr": core[code]["ibr"], "ich": core[code]["ich"],
-                       "c": core[code]["ich"] * ramps[code]["ramp_s"] / vth, "td": ramps[code]["td_s"],
-                       "ramp_s": ramps[code]["ramp_s"], "vth_v": vth, "ich_v": ramps[code]["ich_v"]}
     nominal = found[NOMINAL_CODE]
     return {
         "rout_file": write_rout_file(table, directory / "model_rout.txt"),
@@ -283,20 +291,20 @@ def stop_us(start_s, period_s):
     return EN_US + 1e6 * start_s + settle_us + STOP_MARGIN * (FINAL_PERIODS + 1) * 1e6 * period_s
 
 
-def transistor_frequencies(directory, supply, periods):
+def transistor_frequencies(directory, supply, stops):
     """Frequency of the whole oscillator at each code, in MHz, one ngspice run with a transient a code."""
     lines = header_lines("model bench, whole oscillator") + [f".param supply={supply} en_off=1",
                                                              f".param {bits(NOMINAL_CODE)}",
                                                              f".include {ROOT / 'benches' / 'oscillator.inc'}",
                                                              ".control", "set wr_singlescale", "set wr_vecnames",
                                                              "save clk en vmeas#branch"]
-    for code, stop in periods.items():
+    for code, stop in stops.items():
         lines += trim_alters(code, supply) + [f"tran 1n {stop:.4g}u 0 {STEP}",
                                               f"wrdata model_osc_{code}.txt v(clk) v(en) i(vmeas)", "destroy all"]
     simulate("model_osc", lines + [".endc", ".end"], directory)
     return {code: oscmeasure.clock_figures(oscmeasure.read_table(directory / f"model_osc_{code}.txt"), supply,
                                            final_periods=FINAL_PERIODS)["freq_mhz"]
-            for code in periods}
+            for code in stops}
 
 
 def agreement_pct(model, transistor):
