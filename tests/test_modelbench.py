@@ -26,7 +26,7 @@ def test_ramp_figures_skip_the_first_ramps_and_average_both_capacitors():
     table = oscmeasure.read_table(CASES / "model_ramp.txt")
     figures = modelbench.ramp_figures(table, 1.8)
     assert figures["ramp_s"] == pytest.approx(475e-9, abs=1e-12)
-    assert figures["td_s"] == pytest.approx(25e-9, abs=1e-12)
+    assert figures["td_s"] == pytest.approx(30e-9, abs=1e-12)
     assert figures["ich_v"] == pytest.approx(0.46)
 
 

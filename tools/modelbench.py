@@ -71,8 +71,8 @@ def side_ramps(time, starts, capacitor, vo1, ends):
 
 
 def ramp_figures(table, supply, skipped=RAMPS_SKIPPED, measured=RAMPS_MEASURED):
-    """Mean ramp of c1 and c2 from the phase edge to the capacitor reaching vo1, mean delay from
-    there to the next phase edge, and mean ich level on the ramp."""
+    """Mean ramp of c1 and c2 from the phase edge to the capacitor reaching vo1, mean delay of c1
+    from there to the next phase edge (phi falling), and mean ich level on the ramps."""
     time = oscmeasure.column(table, "time")
     level = supply / 2
     phib = oscmeasure.crossings(time, oscmeasure.column(table, "v(phib)"), level, False)
@@ -87,14 +87,15 @@ def ramp_figures(table, supply, skipped=RAMPS_SKIPPED, measured=RAMPS_MEASURED):
             raise MeasureError(f"{len(ramps)} complete ramps of {name}, {skipped + measured} needed")
         sides.append(ramps[skipped:])
 
-    # each capacitor is weighted alike, because a period holds one ramp of each
-    def mean(value):
-        return sum(sum(value(*ramp) for ramp in ramps) / len(ramps) for ramps in sides) / len(sides)
+    # The ramps of both capacitors are weighted alike, because a period holds one of
+    # each. The delay is c1's alone: c2's ends on the ideal comparator.
+    def mean(value, ramps_of):
+        return sum(sum(value(*ramp) for ramp in ramps) / len(ramps) for ramps in ramps_of) / len(ramps_of)
 
     return {
-        "ramp_s": mean(lambda start, cross, end: cross - start),
-        "td_s": mean(lambda start, cross, end: end - cross),
-        "ich_v": mean(lambda start, cross, end: oscmeasure.average(time, ich, start, cross)),
+        "ramp_s": mean(lambda start, cross, end: cross - start, sides),
+        "td_s": mean(lambda start, cross, end: end - cross, sides[:1]),
+        "ich_v": mean(lambda start, cross, end: oscmeasure.average(time, ich, start, cross), sides),
     }
 
 
