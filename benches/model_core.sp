@@ -16,5 +16,6 @@ xota vdd 0 en vbp vo1 vo2 vx ota
 vibr vo1 rout1 0
 xrout vdd 0 rout1 vo2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 routpair
 
-* ich into the level that the steering device holds it at during a ramp
+* ich into the level that the steering device holds it at, the mean of v(ich)
+* over the ramp bench's ramps at the same code
 vich ich 0 {ich_hold}

@@ -1,4 +1,4 @@
-model ramp: c1 charged by the core's ich up to one comparator on vo1, through the latch; needs .param supply and bit0 to bit6
+model ramp: timing cell charged by the core's ich, a comparator on vo1 for c1, and the latch; needs .param supply and bit0 to bit6
 
 vsupply vdd 0 {supply}
 

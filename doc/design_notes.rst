@@ -566,3 +566,75 @@ from -2.0 to -2.8 mV (schematic). The shift table with these sizes gives 4.4
 to 4.6 mV, the pair's share and 2.7 to 2.85 mV from the rest, so the 2 mV rule
 needs offset cancellation, for example swapping the comparator inputs every
 other period or auto-zeroing while each capacitor is discharged.
+
+Model
+-----
+
+The model bench (tools/modelbench.py) takes the parameters of the
+real-number model from three block benches at the corner: the routpair table
+for ROUT, a DC bench of the core with its OTA and routpair
+(benches/model_core.sp) for IBR and ICH, and a ramp bench of the timing cell
+(benches/model_ramp.sp) for C and TD. It then runs the model in Icarus and
+the whole oscillator from enable at codes 0, 52 and 127. The failures below
+were met on the way. Their figures come from the bench's decks run through
+signoff's header and netlist, with the drawn cells extracted and no mismatch.
+
+1. One comparator. The first ramp bench held a comparator on C1 only and
+   ended C2's ramps on an ideal comparator at vo1. At ss_cold and code 52 its
+   C1 ramp settled at 604.2 ns, against 606.2 ns in the whole oscillator 45 us
+   after enable, with vo2 0.63 mV higher. The second comparator's switching
+   on vo1 and vbp moves the core's operating point. With a second comparator
+   on vc2, vo1 and vbp as a load the bench read 606.1 ns.
+2. C2 stopped too early. With that load the bench still read C1's ramp 0.25%
+   long at ff_hot and code 52 (370.5 against 369.3 ns) and 0.37% long at code
+   127 (494.4 against 492.4 ns). There V(ich) lies at 0.35 to 0.44 V, below
+   VTH, so the steering device leaves saturation near the top of a ramp and
+   the ich node follows the capacitor up. It returns that charge to the next
+   capacitor at the phase edge, and a C2 stopped at vo1 returns less than one
+   stopped by a real comparator 25 ns later. C2 now ends on an ideal
+   comparator whose threshold is the overshoot that the real comparator gave
+   C1 on its last ramp, and the bench reads 369.3 and 492.4 ns. TD is taken
+   from C1 alone, whose phase ends on the real comparator.
+3. Slow settling. From enable the whole oscillator settles its period over
+   about 40 us at ss_cold, while vo1 comes down from the start-up boost (C1's
+   ramp 605.3 ns at 17.8 us and 606.2 ns from 45 us). The ramp bench
+   therefore starts from the DC operating point with the latch released
+   0.1 us later and skips each capacitor's first two ramps, the second of
+   which still reads up to 1.4% short. The start-up delay comes from a run
+   of its own from enable to the first ramp.
+4. Parameters from code 52 alone. With IBR, ICH, C and TD taken at the
+   nominal code only, the model read 0.40% low at code 0 and 0.88% high at
+   code 127 at tt, against 40 us whole-oscillator runs. IBR rises from 1.116 to 1.167 uA between codes 0 and 127,
+   because M1's source sits on vo1 and the body effect raises its VGS, and so
+   ICTAT, with VTH. ICH follows only through its KL share (1.729 to
+   1.784 uA), and TD grows with VTH from 30 to 32 ns. At ff_hot the charge
+   that the ich node returns grows with VTH, and the effective C at code 127
+   is 1.2% below that at code 52. The block benches now run at codes 0, 52
+   and 127, and the model reads IBR, ICH, C and TD for each code from a file
+   (CODE_FILE), each on a straight line in ROUT between code 52 and the end
+   of the range on the same side. The period equation is unchanged, and
+   without the file the model uses its single values.
+
+The whole-oscillator runs of the bench stop 9 periods (with 5% to spare)
+after 8 us of settling from the first ramp, and take the mean of the last 8.
+Against the settled clock of 40 and 80 us runs such a window reads 0.05 to
+0.17% short in period, which is part of the agreement figure.
+
+With these fixes the bench reads as below (signoff sim of the model bench,
+one corner at a time, no mismatch, drawn cells extracted, routpair and latch
+schematic). The errors are those of the model's frequency against the
+transistors'. Run times are for one corner alone on this machine.
+
+=========  ============  ============  ============  ==========  =======
+Corner     Code 0 (%)    Code 52 (%)   Code 127 (%)  Agreement   Time
+=========  ============  ============  ============  ==========  =======
+tt         +0.016        -0.088        -0.053        0.088%      5.2 min
+ss_cold    -0.109        -0.110        -0.060        0.110%      5.5 min
+ff_hot     -0.123        +0.029        -0.129        0.129%      4.3 min
+=========  ============  ============  ============  ==========  =======
+
+The nominal parameters from the same runs are IBR 1.137, 1.003 and 1.322 uA,
+ICH 1.751, 1.475 and 2.128 uA, C 1.607, 1.801 and 1.449 pF, TD 31.2, 41.3
+and 25.3 ns and a start-up delay of 2.85, 8.15 and 1.57 us (tt, ss_cold,
+ff_hot). Most of the time goes into the three whole-oscillator transients
+(about 4 minutes at ss_cold), which run in series.
