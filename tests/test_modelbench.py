@@ -12,7 +12,6 @@ import oscmeasure  # noqa: E402
 from oscmeasure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-ICARUS = shutil.which("iverilog") and shutil.which("vvp")
 
 
 def units_table(fixed=173, unit_kohm=2.0):
@@ -159,7 +158,6 @@ def equation_mhz(ibr, ich, c, td, rout):
     return 1e-6 / (2 * (c * rout * ibr / ich + td))
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
 def test_model_in_icarus_follows_the_period_equation(tmp_path):
     found = model_parameters(tmp_path)
     frequencies = modelbench.model_frequencies(tmp_path, found, (0, 52, 127))
@@ -168,7 +166,6 @@ def test_model_in_icarus_follows_the_period_equation(tmp_path):
         assert frequencies[code] == pytest.approx(expected, rel=1e-7)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
 def test_model_in_icarus_takes_the_values_per_code(tmp_path):
     rows = [f"{1.0e-6 + 1e-9 * code} 1.8e-06 1.6e-12 {20e-9 + 0.1e-9 * code}\n" for code in range(128)]
     (tmp_path / "codes.txt").write_text("".join(rows))
@@ -179,7 +176,6 @@ def test_model_in_icarus_takes_the_values_per_code(tmp_path):
         assert frequencies[code] == pytest.approx(expected, rel=1e-7)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
 def test_model_in_icarus_stops_on_a_garbled_code_file(tmp_path):
     shutil.copy(CASES / "model_codes_garbled.txt", tmp_path / "codes.txt")
     found = model_parameters(tmp_path, tmp_path / "codes.txt")
@@ -187,7 +183,6 @@ def test_model_in_icarus_stops_on_a_garbled_code_file(tmp_path):
         modelbench.model_frequencies(tmp_path, found, (52,))
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
 def test_model_in_icarus_stops_without_a_rout_file(tmp_path):
     found = model_parameters(tmp_path)
     found["rout_file"] = tmp_path / "missing.txt"

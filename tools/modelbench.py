@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import oscbench
@@ -12,6 +13,7 @@ from oscbench import NOMINAL_CODE, ROOT, bits, environment, header_lines, simula
 from oscmeasure import MeasureError
 
 MODEL = ROOT / "model" / "spreadtrim_model.sv"
+SETTINGS = [f".option {option}" for option in oscbench.TRIM_OPTIONS]
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 CODES = (0, NOMINAL_CODE, 127)
 STEP = "3n"
@@ -120,33 +122,44 @@ def ramp_lines(supply, code, period_us, name):
         f"wrdata {name}_{code}.txt v(en) v(vc1) v(vc2) v(vo1) v(phi) v(phib) v(ich)", "destroy all"]
 
 
-def ramp_bench(directory, supply, table, codes):
-    """Start-up delay from en, then ramps from the operating point, first at the nominal code and
-    then, with run lengths scaled from its period, at the other codes."""
+def ramp_head(supply):
     body = (ROOT / "benches" / "model_ramp.sp").read_text().splitlines()[1:]
-    head = header_lines("model ramp") + [f".param supply={supply}", f".param {bits(NOMINAL_CODE)}"] + body
-    hold = ["set wr_singlescale", "set wr_vecnames", "save en vc1 vc2 vo1 phi phib ich",
+    return header_lines("model ramp") + SETTINGS + [f".param supply={supply}", f".param {bits(NOMINAL_CODE)}"] + body
+
+
+def ramp_hold(supply):
+    return ["set wr_singlescale", "set wr_vecnames", "save en vc1 vc2 vo1 phi phib ich",
             f"alter @ven[pwl] = [ 0 {supply} 1 {supply} ]"]
 
-    lines = head + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
-                    f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
-                    "wrdata model_start.txt v(en) v(phib)", "delete all", "destroy all"] + hold
-    lines += ramp_lines(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ, "model_ramp")
+
+def nominal_ramps(directory, supply):
+    """Start-up delay from en, then ramps from the operating point at the nominal code."""
+    lines = ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
+                                 f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
+                                 "wrdata model_start.txt v(en) v(phib)", "delete all", "destroy all"]
+    lines += ramp_hold(supply) + ramp_lines(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ, "model_ramp")
     simulate("model_ramp", lines + [".endc", ".end"], directory)
     start = start_delay(oscmeasure.read_table(directory / "model_start.txt"), supply)
-    ramps = {NOMINAL_CODE: ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{NOMINAL_CODE}.txt"),
-                                        supply)}
+    return start, ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{NOMINAL_CODE}.txt"), supply)
 
+
+def nominal_period_us(ramp):
+    return 2e6 * (ramp["ramp_s"] + ramp["td_s"])
+
+
+def other_ramps(directory, supply, table, codes, nominal):
+    """Ramps at the other codes, with run lengths scaled from the nominal period."""
+    ramps = {NOMINAL_CODE: nominal}
     others = [code for code in codes if code != NOMINAL_CODE]
     if others:
-        period_us = 2e6 * (ramps[NOMINAL_CODE]["ramp_s"] + ramps[NOMINAL_CODE]["td_s"])
-        lines = head + [".control"] + hold
+        lines = ramp_head(supply) + [".control"] + ramp_hold(supply)
         for code in others:
-            lines += ramp_lines(supply, code, period_us * table[code] / table[NOMINAL_CODE], "model_ramp")
+            lines += ramp_lines(supply, code, nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE],
+                                "model_ramp")
         simulate("model_ramps", lines + [".endc", ".end"], directory)
         for code in others:
             ramps[code] = ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{code}.txt"), supply)
-    return start, ramps
+    return ramps
 
 
 def core_bench(directory, supply, holds):
@@ -216,38 +229,54 @@ def block_parameters(table, ramps, core):
     return found
 
 
-def parameters(directory, supply, codes=CODES):
-    """Write the ROUT file and the per-code file, and return the model's parameters for this
-    corner, from the routpair table, the ramp bench and the core bench at each of codes."""
+def check_codes(codes):
     if NOMINAL_CODE not in codes:
         raise MeasureError(f"the block benches must run at the nominal code {NOMINAL_CODE}")
-    table = oscbench.rout_table(directory)
-    start, ramps = ramp_bench(directory, supply, table, codes)
+
+
+def finish_parameters(directory, supply, table, codes, start, nominal):
+    """The remaining ramps and the core bench, then the model's files and parameters."""
+    ramps = other_ramps(directory, supply, table, codes, nominal)
     core = core_bench(directory, supply, {code: ramps[code]["ich_v"] for code in codes})
     found = block_parameters(table, ramps, core)
 
-    nominal = found[NOMINAL_CODE]
+    values = found[NOMINAL_CODE]
     return {
         "rout_file": write_rout_file(table, directory / "model_rout.txt"),
         "code_file": write_code_file(found, table, directory / "model_codes.txt"),
-        "ibr": nominal["ibr"],
-        "ich": nominal["ich"],
-        "c": nominal["c"],
-        "td": nominal["td"],
+        "ibr": values["ibr"],
+        "ich": values["ich"],
+        "c": values["c"],
+        "td": values["td"],
         "start": start,
         "codes": found,
     }
 
 
-def model_frequencies(directory, parameters, codes):
-    """Mean clock frequency of the model after start at each code, from Icarus, in MHz."""
-    build = directory / "model_tb.vvp"
-    overrides = [f"-Pmodel_tb.{name}={parameters[key]:.9g}"
+def parameters(directory, supply, codes=CODES):
+    """Write the ROUT file and the per-code file, and return the model's parameters for this
+    corner, from the routpair table, the ramp bench and the core bench at each of codes."""
+    check_codes(codes)
+    table = oscbench.rout_table(directory)
+    start, nominal = nominal_ramps(directory, supply)
+    return finish_parameters(directory, supply, table, codes, start, nominal)
+
+
+def compile_model(directory, parameters, testbench, top, sources=(), options=()):
+    """An Icarus build of a testbench around the model, with this corner's parameters."""
+    build = directory / f"{top}.vvp"
+    overrides = [f"-P{top}.{name}={parameters[key]:.9g}"
                  for name, key in (("IBR", "ibr"), ("ICH", "ich"), ("C", "c"), ("TD", "td"), ("START", "start"))]
     run_logged(["iverilog", "-g2012", "-o", str(build), f'-DROUT_FILE="{parameters["rout_file"]}"',
-                f'-DCODE_FILE="{parameters["code_file"]}"',
-                f"-Pmodel_tb.PERIODS={MODEL_PERIODS}", *overrides, str(TESTBENCH), str(MODEL)],
-               directory / "model_compile.log")
+                f'-DCODE_FILE="{parameters["code_file"]}"', *options, *overrides,
+                str(testbench), *(str(source) for source in sources), str(MODEL)],
+               directory / f"{top}_compile.log")
+    return build
+
+
+def model_frequencies(directory, parameters, codes):
+    """Mean clock frequency of the model after start at each code, from Icarus, in MHz."""
+    build = compile_model(directory, parameters, TESTBENCH, "model_tb", options=[f"-Pmodel_tb.PERIODS={MODEL_PERIODS}"])
     frequencies = {}
     for code in codes:
         log = directory / f"model_{code}.log"
@@ -280,7 +309,7 @@ def run_logged(command, log):
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=log.parent, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\s*:", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"{command[0]} failed, see {log}")
     return text
 
@@ -292,20 +321,18 @@ def stop_us(start_s, period_s):
     return EN_US + 1e6 * start_s + settle_us + STOP_MARGIN * (FINAL_PERIODS + 1) * 1e6 * period_s
 
 
-def transistor_frequencies(directory, supply, stops):
-    """Frequency of the whole oscillator at each code, in MHz, one ngspice run with a transient a code."""
-    lines = header_lines("model bench, whole oscillator") + [f".param supply={supply} en_off=1",
-                                                             f".param {bits(NOMINAL_CODE)}",
-                                                             f".include {ROOT / 'benches' / 'oscillator.inc'}",
-                                                             ".control", "set wr_singlescale", "set wr_vecnames",
-                                                             "save clk en vmeas#branch"]
-    for code, stop in stops.items():
-        lines += trim_alters(code, supply) + [f"tran 1n {stop:.4g}u 0 {STEP}",
-                                              f"wrdata model_osc_{code}.txt v(clk) v(en) i(vmeas)", "destroy all"]
-    simulate("model_osc", lines + [".endc", ".end"], directory)
-    return {code: oscmeasure.clock_figures(oscmeasure.read_table(directory / f"model_osc_{code}.txt"), supply,
-                                           final_periods=FINAL_PERIODS)["freq_mhz"]
-            for code in stops}
+def transistor_deck(supply, code, stop):
+    """The whole oscillator from en at one code."""
+    return header_lines(f"model bench, whole oscillator at code {code}") + SETTINGS + [
+        f".param supply={supply} en_off=1", f".param {bits(code)}",
+        f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control", "set wr_singlescale", "set wr_vecnames",
+        "save clk en vmeas#branch", f"tran 1n {stop:.4g}u 0 {STEP}",
+        f"wrdata model_osc_{code}.txt v(clk) v(en) i(vmeas)", ".endc", ".end"]
+
+
+def transistor_frequency(directory, supply, code):
+    table = oscmeasure.read_table(directory / f"model_osc_{code}.txt")
+    return oscmeasure.clock_figures(table, supply, final_periods=FINAL_PERIODS)["freq_mhz"]
 
 
 def agreement_pct(model, transistor):
@@ -318,10 +345,22 @@ def agreement_pct(model, transistor):
 def main():
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
-    found = parameters(directory, supply, CODES)
+    table = oscbench.rout_table(directory)
+    start, nominal = nominal_ramps(directory, supply)
+
+    # the whole oscillator at each code runs beside the remaining block benches, one
+    # ngspice process each, with its length from the start and the nominal period
+    stops = {code: stop_us(start, 1e-6 * nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
+             for code in CODES}
+    with ThreadPoolExecutor(max_workers=len(CODES) + 1) as pool:
+        runs = [pool.submit(simulate, f"model_osc_{code}", transistor_deck(supply, code, stop), directory)
+                for code, stop in stops.items()]
+        blocks = pool.submit(finish_parameters, directory, supply, table, CODES, start, nominal)
+        found = blocks.result()
+        for run in runs:
+            run.result()
+    transistor = {code: transistor_frequency(directory, supply, code) for code in CODES}
     model = model_frequencies(directory, found, CODES)
-    stops = {code: stop_us(found["start"], 1e-6 / model[code]) for code in CODES}
-    transistor = transistor_frequencies(directory, supply, stops)
 
     for code in CODES:
         print(f"model_freq_mhz_code{code} = {model[code]:.6g}")
