@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow model-check routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -58,6 +58,10 @@ engine-reset:
 
 engine-flow:
 	python3 flow/engine_flow.py
+
+# the model against the whole oscillator at codes 26 and 90, between the block benches' codes
+model-check: layout
+	tools/record.sh model_check tt ss_cold ff_hot
 
 # recorded block runs, written to doc/records by tools/record.sh
 routpair-dc:

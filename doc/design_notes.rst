@@ -567,6 +567,23 @@ to 4.6 mV, the pair's share and 2.7 to 2.85 mV from the rest, so the 2 mV rule
 needs offset cancellation, for example swapping the comparator inputs every
 other period or auto-zeroing while each capacitor is discharged.
 
+Enable transient on vo1
+-----------------------
+
+In every osc run of the CI run of commit e2b0567, vo1 falls to -0.55 V at tt
+(-0.56 V at ss_cold, -0.45 V at ff_hot) within 50 ns of en rising and stays
+below -0.3 V for 100 to 140 ns, so the junctions on vo1 are forward biased at
+each enable. A 2.4 us run at tt with the OTA's inner nodes saved (outside CI,
+drawn OTA extracted) shows the cause. With en low the OTA's foot switch is
+open and its tail, mirror and gate2 nodes float up to 1.64 V. When en rises
+they fall to 0.65 V, and the gate capacitance of the 200 um2 input pair
+couples that step into vo1 and vo2 (-0.43 V) and through M1 into vtop
+(-0.22 V). vx rises 0.27 V above vdd at the same time. The clock still starts
+within the start-up row in every sample. No fix is made yet: holding the
+tail and mirror near their working level while en is low is the likely one,
+and the OTA's layout, loop and start-up rows would then be run again. It is
+listed in signoff/pending (vo1-undershoot).
+
 Model
 -----
 
@@ -638,3 +655,30 @@ ICH 1.751, 1.475 and 2.128 uA, C 1.607, 1.801 and 1.449 pF, TD 31.2, 41.3
 and 25.3 ns and a start-up delay of 2.85, 8.15 and 1.57 us (tt, ss_cold,
 ff_hot). Most of the time goes into the three whole-oscillator transients
 (about 4 minutes at ss_cold), which run in series.
+
+5. Tolerance. The figures above come from decks at the default tolerance,
+   where block benches and whole-oscillator runs read fast alike, so they
+   agree while both are off. The calibration bench, which uses the same
+   block benches at 1.8 V and 27 C, then put ss with res and cap high at
+   +0.33% on code 2 and latched code 3 (-0.21%), while the trim bench's
+   judged transistor run at reltol 1e-4 reads +0.04% on code 2. With the
+   ramp bench at reltol 1e-4 the model reads +0.007% on code 2 and the
+   engine latches code 2. The ramp bench and the whole-oscillator runs of
+   the model bench now both run at reltol 1e-4, as the trim bench's judged
+   runs do. That about doubles their time, so the three whole-oscillator
+   runs go in their own ngspice processes, one thread each, beside the
+   remaining block benches once the nominal ramp has given the start-up
+   delay and the period. At ss_cold the model bench then read 0.112% in
+   4.8 minutes alone with the calibration bench running beside it (-0.112,
+   -0.077 and -0.070% at codes 0, 52 and 127).
+
+Note that C2's ideal trigger in the ramp bench is part of the bench, which
+measures C1's ramp and the comparator delay on it. The whole-oscillator runs
+that the model is judged against contain no ideal element.
+
+The calibration bench (tools/calibrationbench.py, benches/calibration_tb.sv)
+makes the same block benches at 1.8 V and 27 C at each process corner and
+runs the engine (rtl/cal_engine.sv) around the model for up to 8 ms in
+Icarus, with start tied to en. A second model instance held at code 52
+gives the error before trim. The bench fails when the engine raises error
+or done does not come.

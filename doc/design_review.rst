@@ -58,13 +58,18 @@ covers the finding so far; those items are also in signoff/pending.
    * - R6
      - Engine's nearest-code choice used a wrong step
      - Medium
-     - Both bracketing counts kept
-     - Not built yet (calibration engine)
+     - Both bracketing counts kept and the nearer one latched; at code 0,
+       which is never counted, code 1's count plus a 6-count step
+     - engine_bench row: the model swept over RC 1.250 to 1.300 and 0.745 to
+       0.780 at varied window phase, and the 0.76885 MHz case; calibration
+       row at every corner with the model's parameters from the transistors
    * - R7
      - Engine counted before the clock settled; stopped clock gave no error
      - Medium
      - 2048-cycle wait, error on counts below 512 or above 2047
-     - Not built yet (calibration engine)
+     - engine_bench row: a model silent for 30 to 50 us after en with a best
+       code of 66, a stopped clock and a clock above 2047 counts, each of
+       which must raise error, and a reset in the middle of a search
    * - R8
      - M1's VDS followed the supply
      - Medium

@@ -71,3 +71,24 @@ def test_engine_and_model_land_on_the_nearest_code(tmp_path):
     assert figures["error_pct"] == pytest.approx(100 * errors[best], abs=1e-3)
     assert figures["untrimmed_freq_mhz"] == pytest.approx(1e-6 / period_s(2e3 * 225), rel=1e-6)
     assert figures["done_ms"] == pytest.approx((2048 + 7 * (256 + 32768)) * 31.25e-6, abs=1e-3)
+
+
+def nominal_ramp(freq_mhz, td_s=30e-9):
+    return {"ramp_s": 0.5e-6 / freq_mhz - td_s, "td_s": td_s}
+
+
+UNITS = {code: 2.0 * (173 + code) for code in range(128)}
+
+
+def test_block_benches_ramp_the_end_on_the_side_of_the_predicted_code():
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(0.995)) == (52,)
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(0.7875)) == (0, 52)
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(1.2896)) == (52, 127)
+
+
+def test_the_end_ramp_starts_just_past_the_nominal_codes():
+    # 1 MHz needs 225 f units: 0.975 MHz predicts code 46, 0.97 code 45, 1.025 code 58 and 1.03 code 59
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(0.975)) == (52,)
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(0.97)) == (0, 52)
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(1.025)) == (52,)
+    assert calibrationbench.ramp_codes(UNITS, nominal_ramp(1.03)) == (52, 127)

@@ -5,12 +5,16 @@ import sys
 from pathlib import Path
 
 import modelbench
-from modelbench import ROOT, compile_model, model_figures, parameters, run_logged
-from oscbench import environment
+from modelbench import ROOT, compile_model, finish_parameters, model_figures, nominal_ramps, run_logged
+from oscbench import NOMINAL_CODE, environment, rout_table
 from oscmeasure import MeasureError
 
 TESTBENCH = ROOT / "benches" / "calibration_tb.sv"
 ENGINE = ROOT / "rtl" / "cal_engine.sv"
+# the engine's code is predicted from the nominal ramp and the routpair table; within
+# this many codes of the nominal one the model's nominal values are good to about
+# 0.07% (they drift by 0.9% over the 75 codes to 127 at tt), so no end ramp is run
+NEAR_NOMINAL_CODES = 6
 FIGURES = ("code", "engine_error", "done_ms", "untrimmed_freq_mhz", "untrimmed_error_pct",
            "freq_mhz", "signed_error_pct", "error_pct")
 
@@ -28,10 +32,25 @@ def calibration_figures(text):
     return figures
 
 
+def ramp_codes(table, nominal, target_mhz=1.0):
+    """Codes for the block benches: the nominal one, and the end of the range on the side
+    of the code that the search will end on. That code is predicted with the whole period
+    scaled by ROUT, which is good to a few codes."""
+    frequency = 1 / modelbench.nominal_period_us(nominal)
+    predicted = min(table, key=lambda code: abs(frequency * table[NOMINAL_CODE] / table[code] - target_mhz))
+    if predicted < NOMINAL_CODE - NEAR_NOMINAL_CODES:
+        return (0, NOMINAL_CODE)
+    if predicted > NOMINAL_CODE + NEAR_NOMINAL_CODES:
+        return (NOMINAL_CODE, max(table))
+    return (NOMINAL_CODE,)
+
+
 def main():
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
-    found = parameters(directory, supply, modelbench.CODES)
+    table = rout_table(directory)
+    start, nominal = nominal_ramps(directory, supply)
+    found = finish_parameters(directory, supply, table, ramp_codes(table, nominal), start, nominal)
     build = compile_model(directory, found, TESTBENCH, "calibration_tb", sources=[ENGINE])
     figures = calibration_figures(run_logged(["vvp", "-n", str(build)], directory / "calibration_tb.log"))
     for name in FIGURES:

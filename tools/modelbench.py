@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The real-number model's parameters from block benches, and the model against the whole oscillator."""
+import argparse
 import math
 import re
 import subprocess
@@ -343,6 +344,12 @@ def agreement_pct(model, transistor):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", type=lambda text: tuple(int(code) for code in text.split(",")), default=CODES,
+                        help="codes at which the model is compared with the whole oscillator")
+    compared = parser.parse_args().codes
+    if not compared or not all(0 <= code < oscbench.CODES for code in compared):
+        raise MeasureError(f"codes to compare must lie in 0 to {oscbench.CODES - 1}")
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
     table = oscbench.rout_table(directory)
@@ -351,18 +358,18 @@ def main():
     # the whole oscillator at each code runs beside the remaining block benches, one
     # ngspice process each, with its length from the start and the nominal period
     stops = {code: stop_us(start, 1e-6 * nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
-             for code in CODES}
-    with ThreadPoolExecutor(max_workers=len(CODES) + 1) as pool:
+             for code in compared}
+    with ThreadPoolExecutor(max_workers=len(compared) + 1) as pool:
         runs = [pool.submit(simulate, f"model_osc_{code}", transistor_deck(supply, code, stop), directory)
                 for code, stop in stops.items()]
         blocks = pool.submit(finish_parameters, directory, supply, table, CODES, start, nominal)
         found = blocks.result()
         for run in runs:
             run.result()
-    transistor = {code: transistor_frequency(directory, supply, code) for code in CODES}
-    model = model_frequencies(directory, found, CODES)
+    transistor = {code: transistor_frequency(directory, supply, code) for code in compared}
+    model = model_frequencies(directory, found, compared)
 
-    for code in CODES:
+    for code in compared:
         print(f"model_freq_mhz_code{code} = {model[code]:.6g}")
         print(f"transistor_freq_mhz_code{code} = {transistor[code]:.6g}")
         print(f"error_pct_code{code} = {100 * (model[code] - transistor[code]) / transistor[code]:.6g}")

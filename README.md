@@ -5,16 +5,18 @@ conversion and wake-up clock of a sensor interface chip. A reverse
 current-mode reference core sets both the comparators' threshold (VTH, the
 voltage across ROUT) and the current that charges the timing capacitors, so
 the period goes as ROUT C and not with the MOS thresholds or the supply. ROUT
-has a 7-bit trim of identical res_high_po units; a SAR calibration engine,
-still to be built, will set it to within 0.5% of 1 MHz by counting clock
-cycles against a reference clock.
+has a 7-bit trim of identical res_high_po units, and a SAR calibration engine
+(rtl/cal_engine.sv) sets it to within 0.5% of 1 MHz by counting clock cycles
+against a 32 MHz reference clock.
 
 The whole oscillator runs at transistor level over corners and mismatch. The
 reference core, the OTA, the comparator and the timing cell are drawn by a
 klayout.db script, each passes DRC and LVS in its own configuration, and every
 whole-oscillator row runs on their extracted netlists; routpair and the latch
-stay schematic with estimated wire loads. The engine and its real-number model
-are not built yet (see signoff/pending).
+stay schematic with estimated wire loads. A real-number SystemVerilog model
+(model/spreadtrim_model.sv) takes its parameters from block benches at each
+corner and is compared with the whole oscillator; the calibration rows are
+judged on the engine around that model. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
