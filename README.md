@@ -47,6 +47,40 @@ judged on the engine around that model. The datasheet is doc/datasheet.md.
 | trim0 to trim6 | input | ROUT code; a set bit adds 2^k units; 52 is nominal |
 | clk | output | 1 MHz clock, high while C1 charges |
 
+## Model and calibration
+
+The real-number model (model/spreadtrim_model.sv, Icarus) evaluates the
+period equation T = 2 (C VTH / ICH + TD) with VTH = ROUT IBR. ROUT comes per
+code from a file, and IBR, ICH, C and TD from a second file per code, each on
+a straight line in ROUT between the nominal code and the end of the range on
+the same side. en low stops the clock at once, and the first ramp begins
+START after en rises.
+
+The model's parameters come from block benches that the bench itself runs
+at the corner, through signoff's header and netlist (tools/modelbench.py):
+
+| Parameter | Bench | How |
+|---|---|---|
+| ROUT per code | benches/routpair_table.sp | DC, 0.9 uA into each half, every code |
+| IBR, ICH | benches/model_core.sp | DC of the core with its OTA and routpair; IBR in series with ROUT1, ICH into a node held at the mean V(ich) of the ramps |
+| C, TD | benches/model_ramp.sp | transient of the core, timing cell, latch and a comparator on C1 (the second comparator as a load); C from the ramp time with ICH and VTH, TD from C1 reaching vo1 to the phase edge |
+| START | benches/model_ramp.sp | en to the first ramp |
+
+The ramp bench runs at codes 0, 52 and 127 and at reltol 1e-4, as the trim
+bench's judged runs do, because at the default tolerance the model read 0.3%
+fast at ss (design notes, Model). The model bench (row model_agreement) then
+runs the model and the whole oscillator from en at codes 0, 52 and 127,
+each transient in an ngspice process of its own beside the remaining block
+benches, and prints the worst difference. The calibration bench (rows
+calibration_error and calibration_time, tools/calibrationbench.py with
+benches/calibration_tb.sv) makes the same block benches at 1.8 V and 27 C,
+ramping the end of the range only on the side of the code that the nominal
+ramp predicts, and runs the engine around the model for up to 8 ms with
+start tied to en. A second model held at code 52 gives the error before
+trim. `make model-check` compares the model with the whole oscillator at
+codes 26 and 90, between the ramp bench's codes (model_check record, extracted
+core: within 0.08, 0.09 and 0.18% at tt, ss_cold and ff_hot).
+
 ## Calibration engine
 
 The calibration engine (rtl/cal_engine.sv) finds the trim code by a
