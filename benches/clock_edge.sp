@@ -5,10 +5,10 @@ ven en 0 {vdd}
 vready ready 0 {vdd}
 
 * comparator-like drive, 0.3 ns edges through the output inverter's resistance
-* reset at 0.1 us leaves the latch low, then two clock periods from set and reset
-vset set_source 0 pwl(0 0 0.25u 0 0.2503u {vdd} 0.276u {vdd} 0.2763u 0 0.55u 0 0.5503u {vdd} 0.576u {vdd} 0.5763u 0)
+* reset at 40 ns leaves the latch low, then two clock periods from set and reset
+vset set_source 0 pwl(0 0 0.1u 0 0.1003u {vdd} 0.126u {vdd} 0.1263u 0 0.22u 0 0.2203u {vdd} 0.246u {vdd} 0.2463u 0)
 rset set_source set 2k
-vreset reset_source 0 pwl(0 0 0.1u 0 0.1003u {vdd} 0.126u {vdd} 0.1263u 0 0.4u 0 0.4003u {vdd} 0.426u {vdd} 0.4263u 0 0.7u 0 0.7003u {vdd} 0.726u {vdd} 0.7263u 0)
+vreset reset_source 0 pwl(0 0 0.04u 0 0.0403u {vdd} 0.066u {vdd} 0.0663u 0 0.16u 0 0.1603u {vdd} 0.186u {vdd} 0.1863u 0 0.28u 0 0.2803u {vdd} 0.306u {vdd} 0.3063u 0)
 rreset reset_source reset 2k
 xdut vdd 0 en ready set reset phi phib dis1 dis2 clk latch
 
@@ -25,7 +25,7 @@ cwire clk 0 10f
 * crosses an edge in one step
 .control
 save clk
-tran 5p 0.8u 0 5p
+tran 5p 0.34u 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata clock_edge.txt v(clk)

@@ -11,7 +11,18 @@ osc: whole oscillator from enable at the nominal code
 * 28 us at tt; a slower start fails the run (design notes, Run lengths)
 .control
 save clk en xdut.vx xdut.vo1 vmeas#branch
-tran 1n 40u 0 3n
+* The run holds 16 periods after the slowest sample's settling at each corner.
+* The slow corner is the low-supply one (0.77 MHz, settled by 13 us), so the
+* run is 40 us below 1.7 V, 32 us up to 1.9 V (tt) and 26 us above (ff_hot).
+if @vsupply[dc] < 1.7
+  tran 1n 40u 0 3n
+else
+  if @vsupply[dc] < 1.9
+    tran 1n 32u 0 3n
+  else
+    tran 1n 26u 0 3n
+  end
+end
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk) v(en) v(xdut.vx) v(xdut.vo1) i(vmeas)

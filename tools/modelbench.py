@@ -133,13 +133,21 @@ def ramp_hold(supply):
             f"alter @ven[pwl] = [ 0 {supply} 1 {supply} ]"]
 
 
+def simulate_together(decks, directory):
+    """Several decks at once, each in an ngspice process of its own (one thread each)."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(simulate, name, lines, directory) for name, lines in decks.items()]
+        return [run.result() for run in runs]
+
+
 def nominal_ramps(directory, supply):
-    """Start-up delay from en, then ramps from the operating point at the nominal code."""
-    lines = ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
-                                 f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
-                                 "wrdata model_start.txt v(en) v(phib)", "delete all", "destroy all"]
-    lines += ramp_hold(supply) + ramp_lines(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ, "model_ramp")
-    simulate("model_ramp", lines + [".endc", ".end"], directory)
+    """Start-up delay from en, and beside it ramps from the operating point at the nominal code."""
+    start_lines = ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
+                                       f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
+                                       "wrdata model_start.txt v(en) v(phib)", ".endc", ".end"]
+    ramp_lines_nominal = (ramp_head(supply) + [".control"] + ramp_hold(supply)
+                          + ramp_lines(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ, "model_ramp") + [".endc", ".end"])
+    simulate_together({"model_start": start_lines, "model_ramp": ramp_lines_nominal}, directory)
     start = start_delay(oscmeasure.read_table(directory / "model_start.txt"), supply)
     return start, ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{NOMINAL_CODE}.txt"), supply)
 
@@ -149,17 +157,18 @@ def nominal_period_us(ramp):
 
 
 def other_ramps(directory, supply, table, codes, nominal):
-    """Ramps at the other codes, with run lengths scaled from the nominal period."""
-    ramps = {NOMINAL_CODE: nominal}
+    """Ramps at the other codes, side by side, with run lengths scaled from the nominal period."""
     others = [code for code in codes if code != NOMINAL_CODE]
-    if others:
-        lines = ramp_head(supply) + [".control"] + ramp_hold(supply)
-        for code in others:
-            lines += ramp_lines(supply, code, nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE],
-                                "model_ramp")
-        simulate("model_ramps", lines + [".endc", ".end"], directory)
-        for code in others:
-            ramps[code] = ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{code}.txt"), supply)
+    decks = {}
+    for code in others:
+        period_us = nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE]
+        decks[f"model_ramp_code{code}"] = (ramp_head(supply) + [".control"] + ramp_hold(supply)
+                                           + ramp_lines(supply, code, period_us, "model_ramp") + [".endc", ".end"])
+    if decks:
+        simulate_together(decks, directory)
+    ramps = {NOMINAL_CODE: nominal}
+    for code in others:
+        ramps[code] = ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{code}.txt"), supply)
     return ramps
 
 

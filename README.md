@@ -313,7 +313,8 @@ caught by LVS in timing.toml.
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice, KLayout, Magic and netgen and the SKY130 kit under PDK_ROOT. Only a
+ngspice, KLayout, Magic and netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in FLOW_HOME, and the SKY130 kit under PDK_ROOT. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -325,6 +326,8 @@ that everything that failed is listed in signoff/pending.
 | `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
 | `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), and the frequency from -40 to 125 C in eight steps at the drift bench's codes |
+| `make engine-bench`, `make engine-reset`, `make engine-flow` | the engine's Icarus benches and its OpenROAD flow outside signoff, each in its own folder under build/ |
+| `make model-check` | the model against the whole oscillator at codes 26 and 90 at the three corners, recorded in doc/records |
 | `make lock` | copies the locked limits from the shared lock folder |
 | `make datasheet-plots` | installs matplotlib into build/venv and draws doc/plots from a signoff run's folder (`PLOT_RUN`, default build/signoff/spreadtrim) |
 
