@@ -398,6 +398,20 @@ Each figure was then taken back to the run that it needs:
   supply runs 40 us (30 edges at ss_cold and -40 C).
 * The power-up ramp has its own configuration, signoff/powerup.toml, which
   CI starts with the others, so that its two runs do not start last.
+* With the model, calibration and engine benches added, the CI run of commit
+  4961ed5 took 34.5 minutes. The model bench (three whole-oscillator runs a
+  corner at reltol 1e-4 beside its block benches) starts after the 30 osc
+  samples in signoff's order and ended the benches at 28.7 minutes, and the
+  three planted faults then took 5.8 minutes, most of it the calibration
+  bench under the routpair fault, run two corners at a time. The osc runs
+  now last 40 us only below 1.7 V (the slow, low-supply corner), 32 us up to
+  1.9 V and 26 us above, each still holding 16 periods after the slowest
+  settling seen at that corner (12.8, 6.7 and 3.2 us over the CI samples).
+  At the nominal code they read within 0.05% of the 40 us runs (0.99596
+  against 0.99548 MHz at tt, 1.2668 against 1.2663 at ff_hot). The
+  clock-edge bench drives its five latch edges over 0.34 us instead of
+  0.8 us, with the same edges to four digits, and the model's block-bench
+  decks (the start-up delay and the ramps at each code) run side by side.
 
 Drift figure precision
 ----------------------

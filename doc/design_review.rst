@@ -240,11 +240,12 @@ covers the finding so far; those items are also in signoff/pending.
        supply calibrated from a guide; the power-up ramp in its own
        configuration so that it starts with the rest (design notes, Run
        lengths)
-     - per-bench times of the final CI run in the README: 22.9 minutes in
-       all on a clean clone of commit e2b0567; every bench at one corner
-       under 10 minutes except the power-up ramp at tt (19.7 minutes) and
-       the drift bench at its longest corner (600 s, the limit itself),
-       listed in signoff/pending
+     - per-bench times of the final CI run in the README: 34.1 minutes in
+       all on a clean clone of commit a45b0eb, over the 30 minutes, with the
+       model, calibration and engine benches and three planted faults added;
+       every bench at one corner under 10 minutes except the power-up ramp at
+       tt (19.8 minutes) and the drift bench at its longest corner (624 s);
+       not met, listed in signoff/pending (ci-time)
    * - T10
      - OTA offset rule and its cost in phase margin
      - Medium

@@ -207,7 +207,8 @@ benches pass the table's name as a macro (ROUT_TABLE).
 The figures below come from `signoff sim signoff/spreadtrim.toml BENCH -j 1`
 on commit 6954c24 (logic simulation with the real-number model, and the
 flow's own layout of the engine; no transistor netlist is involved).
-engine_bench took 69 s, engine_reset 22 s and engine_flow 108 s.
+engine_bench took 69 s, engine_reset 22 s and engine_flow 108 s. The CI run of
+commit a45b0eb gave the same failures, unknown outputs, violations and slacks.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -227,40 +228,61 @@ engine_bench then reports 19 failing cases.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e2b0567 on
-2026-12-25, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
-(every failing item is in signoff/pending) and whose power-up and four cell
-configurations ended SIGNOFF PASS. Whole-oscillator figures use the extracted
-layouts of refcore, ota, comparator and timing, with routpair and the latch as
-schematic and their wire loads estimated. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.6 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C,
-res and cap low).
+The figures below come from `.ci/run` on a clean clone of commit a45b0eb on
+2026-12-26, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
+(only the spread row failed, and it is in signoff/pending) and whose power-up
+and four cell configurations ended SIGNOFF PASS. Whole-oscillator figures use
+the extracted layouts of refcore, ota, comparator and timing, with routpair
+and the latch as schematic and their wire loads estimated. Model figures come
+from the real-number model with its parameters from block benches on the
+same netlists in the same run, and the engine figures from logic simulation
+and the engine's own layout. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.6 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
+low).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.995 | | | met |
-| function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.995 | 0.772 | 1.266 | met |
-| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.06 to 1.53 | 21.6 to 24.2 | 25.3 to 28.2 | unmet, pending (out of reach) |
+| function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.996 | | | met |
+| function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.996 | 0.772 | 1.267 | met |
+| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.03 to 1.58 | 21.6 to 24.2 | 25.2 to 28.3 | unmet, pending (out of reach) |
 | trim_resolution, best code's error at 1.8 V, 27 C (%) | 0.3 | 0.18 (code 51) | 0.04 (code 2) | 0.12 (code 120) | met |
+| calibration_error, engine and model at 1.8 V, 27 C (%) | 0.5 | 0.21 (code 50) | 0.007 (code 2) | 0.11 (code 120) | met (model) |
+| calibration_time, start to done (ms) | 8 | 7.29 | 7.29 | 7.29 | met (model) |
+| model_agreement, model against transistors at codes 0, 52 and 127 (%) | 1 | 0.057 | 0.112 | 0.041 | met (model and extracted core) |
 | drift, -40 to 125 C, calibrated code (%) | 2 | 1.86 (code 51) | 1.91 (code 5) | 1.93 (code 118) | met |
 | supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.52 | 0.17 | met |
-| startup, settling after en (us) | 50 | 5.7 | 9.3 | 3.0 | met |
+| startup, settling after en (us) | 50 | 4.7 | 9.3 | 3.0 | met |
 | supply_current (uA) | 70, tt | 18.4 | | | met |
 | loop_phase_margin (deg) | 45 | 65.7 | 78.4 | 54.9 | met, loop sign +1 at all three |
 | core_startup, VTH after a 1 ms ramp and after a forced vx pulse (%) | 1 | 0.0002 | 0.0000 | 0.0000 | met |
-| duty (%), stretch | 47 to 53 | 49.98 | 49.96 | 49.99 | met |
+| duty (%), stretch | 47 to 53 | 49.97 | 49.96 | 49.97 | met |
 | jitter, estimate from .noise (%), stretch | 0.1 | 0.088 | 0.076 | 0.093 | met |
-| startup_every_sample, worst settling over the spread samples (us), project row | 50 | 6.7 | 12.8 | 3.2 | met |
+| engine_bench, failing cases of 94 | 0 | 0 | | | met |
+| engine_reset, outputs unknown after reset, RTL and gate netlist | 0 | 0 | | | met |
+| engine_route, violations after detailed routing | 0 | 0 | | | met |
+| engine_setup_slack, worst of slow and fast, 5% derate (ns) | 0 or more | 20.255 | | | met |
+| engine_hold_slack, worst of slow and fast, 5% derate (ns) | 0 or more | 0.092 | | | met |
+| startup_every_sample, worst settling over the spread samples (us), project row | 50 | 6.5 | 12.8 | 3.2 | met |
 | clock_integrity, shortest high or low time over the spread samples (% of period), project row | 40 or more | 48.8 | 49.1 | 48.5 | met |
-| trim_reach, codes inside 0 to 127 that each tt sample keeps, project row | 8 or more | 48.6 | | | met |
+| trim_reach, codes inside 0 to 127 that each tt sample keeps, project row | 8 or more | 48.4 | | | met |
+| shutdown_current, supply current with en low over the spread samples (nA), project row | 5000 | 98.6 | 10.0 | 3007 | met |
+| clock_rise and clock_fall, 10 to 90% at the clock load (ns), project rows | 0.5 | 0.097, 0.069 | 0.142, 0.086 | 0.086, 0.065 | met |
 | power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row in powerup.toml | 0.7 to 1.4 | 1.007 | 0.778 | not in CI | met at tt and ss_cold |
-| model_agreement, calibration_error, calibration_time, engine rows | | | | | not built, pending |
 
-The project rows shutdown_current (supply current with en low, at most
-5000 nA in every sample, from the osc runs before en rises) and clock_rise
-and clock_fall (10 to 90% at the clock load, at most 0.5 ns, clock_edge
-bench) came after that run. Their figures so far are in doc/datasheet.md:
-98 nA at tt and 3.0 uA at ff_hot, and edges of 0.065 to 0.142 ns.
+The engine rows have no corner of their own: engine_bench and engine_reset
+are logic simulations, and the flow times its slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) corners itself. The calibration bench latched code 50
+at tt (+0.21%), where the trim search's best code is 51 (-0.18%). The model
+puts code 50 at 1026.1 counts a window and code 51 at 1021.9, about two
+counts either side of 1024, so the window's phase decides between them.
+Before trim the model read -0.62%, -21.2% and +29.0% at the three process
+corners at 1.8 V and 27 C.
+
+All three planted faults were caught in the same run: the Miller capacitor's
+plate drawn open (loop row), the engine's kept and rejected counts swapped
+(engine_bench, 19 failing cases when run alone), and the trim inverter of
+bit 5 wired to trim6 (calibration row, 9.2% at tt). The planted layout fault
+(tests/faults/discharge_source_on_ich.patch) is caught by LVS in timing.toml.
 
 The drift and supply benches hold the code that a guide run at the nominal
 code predicts from the routpair table at 1.8 V and 27 C, which leaves out the
@@ -278,37 +300,40 @@ LVS in netgen. The layouts are pictured in doc/layout.
 The jitter row is an estimate from .noise of the threshold, the charge current
 and the comparator, with the slope of a real ramp, not a transient noise run.
 The runs outside CI (mismatch with another seed, the trim's reach at the
-stacked corners, the crossings, the comparator and latch blocks) are in
-doc/records. Under mismatch (make mismatch, seed 31) the drift does not hold
-in every part: 1.67 to 2.30% over 5 samples at ss_cold and 1.66 to 2.14% at
-ff_hot, 3 of the 10 over 2% (listed in signoff/pending); the supply change
-stays within 0.52%.
+stacked corners, the crossings, the comparator and latch blocks, the model at
+codes 26 and 90) are in doc/records. Under mismatch (make mismatch, seed 31)
+the drift does not hold in every part: 1.67 to 2.30% over 5 samples at
+ss_cold and 1.66 to 2.14% at ff_hot, 3 of the 10 over 2% (listed in
+signoff/pending); the supply change stays within 0.52%.
 
 Bench times from the same run, taken from the times at which signoff wrote each
-run's files (tools/benchtimes.py). The whole CI run took 22.9 minutes on 8
-cores (171 CPU-minutes), against the 30 minutes that the project aims at.
-Every bench at one corner ran under the 10 minutes that design review T9 asks
-for except the power-up ramp at tt, 19.7 minutes, which runs from the start
-beside the rest, and the drift bench at its longest corner, which took 600 s,
-the limit itself (both listed in signoff/pending). The figures are the same
-as in the run of commit 9100cc5, whose runs took 22.7 minutes.
+run's files (tools/benchtimes.py). The model bench runs its whole-oscillator
+transients and its block benches in up to five ngspice processes at once, so
+its time is the wall time of the bench. The whole CI run took 34.1 minutes
+on 8 cores, over the 30 minutes that the project aims at: the benches ended
+at 28.7 minutes, with the model bench last because it follows the 30 osc
+samples in signoff's order, and the three planted faults then took 5.5
+minutes (listed in signoff/pending as ci-time). Every bench at one corner ran
+under the 10 minutes that design review T9 asks for, except the power-up ramp
+at tt (19.8 minutes), which runs from the start beside the rest, and the
+drift bench at its longest corner (624 s).
 
 | Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| spreadtrim | corestart | 3 | 26 | 77 |
-| spreadtrim | drift | 3 | 600 | 1714 |
-| spreadtrim | jitter | 3 | 117 | 224 |
-| spreadtrim | loop | 3 | 10 | 21 |
-| spreadtrim | osc | 33 | 264 | 5233 |
-| spreadtrim | supply | 3 | 530 | 1577 |
-| spreadtrim | trim | 3 | 520 | 1413 |
-| powerup | rampstart | 2 | 1182 | 2102 |
-
-The planted circuit fault (tests/faults/miller_plate_open.patch, the OTA's
-Miller capacitor plate drawn short of the output so that it is left open) is
-built by `make layout` in a copy of the project; the loop row fails with it.
-The planted layout fault (tests/faults/discharge_source_on_ich.patch) is
-caught by LVS in timing.toml.
+| spreadtrim | calibration | 3 | 274 | 676 |
+| spreadtrim | clock_edge | 3 | 77 | 219 |
+| spreadtrim | corestart | 3 | 29 | 83 |
+| spreadtrim | drift | 3 | 624 | 1650 |
+| spreadtrim | engine_bench | 1 | 202 | 202 |
+| spreadtrim | engine_flow | 1 | 270 | 270 |
+| spreadtrim | engine_reset | 1 | 50 | 50 |
+| spreadtrim | jitter | 3 | 366 | 632 |
+| spreadtrim | loop | 3 | 15 | 35 |
+| spreadtrim | model | 3 | 553 | 1595 |
+| spreadtrim | osc | 33 | 182 | 4214 |
+| spreadtrim | supply | 3 | 571 | 1545 |
+| spreadtrim | trim | 3 | 505 | 1345 |
+| powerup | rampstart | 2 | 1190 | 2066 |
 
 ## Tools and commands
 

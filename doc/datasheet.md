@@ -103,14 +103,13 @@ extracted cells.
 
 | Run | Made by | Samples |
 |---|---|---|
-| A | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit e2b0567 (osc, trim, drift, supply, jitter benches) | osc: nominal and samples 1 to 10 at each corner; other benches nominal |
-| A' | the osc tables of run A, measured again with `tools/oscmeasure.py --shutdown`, the osc bench's post script in CI from this revision on | as run A |
-| B | `make clock-edge` (clock_edge bench, doc/records/clock_edge.txt): the latch as schematic, the drawn timing cell extracted, set and reset driven through 2 kOhm with 0.3 ns edges, 5 ps step | nominal |
+| A | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit a45b0eb (osc, trim, drift, supply, jitter, clock_edge, model and calibration benches, and the engine's benches and flow) | osc: nominal and samples 1 to 10 at each corner; other benches nominal |
+| B | the clock_edge bench of run A (also `make clock-edge`, doc/records/clock_edge.txt): the latch as schematic, the drawn timing cell extracted, set and reset driven through 2 kOhm with 0.3 ns edges, 5 ps step | nominal |
 | C | `make mismatch` (drift_mismatch and supply_mismatch records) | 5 samples, seed 31, at ss_cold and ff_hot |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
 | F | `signoff run signoff/powerup.toml` in CI on the clone of run A (rampstart bench) | nominal, tt and ss_cold |
-| G | the final CI run, with the calibration engine and the model | to be filled |
+| G | the model and calibration benches of run A: the real-number model with its parameters from block benches on the same netlists, and the engine around it in Icarus | nominal |
 | H | `make drift-sweep` (drift_sweep bench, drift_sweep records): the osc deck at the code that run A's drift bench held, one run at each of -40, -20, 0, 27, 50, 75, 100 and 125 C at the corner's supply | nominal |
 
 The osc bench's 3 ns step crosses a clock edge in one step, so the edges come
@@ -128,27 +127,26 @@ signoff/spreadtrim.toml) or "stretch".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Frequency before trim | code 52 | 0.758 | 0.995 | 1.282 | MHz | 0.7 to 1.4 | A |
-| Error before trim | code 52, from 1 MHz | -24.2 | -0.45 | +28.2 | % | within 20, **not met** | A |
+| Frequency before trim | code 52 | 0.758 | 0.996 | 1.283 | MHz | 0.7 to 1.4 | A |
+| Error before trim | code 52, from 1 MHz | -24.2 | -0.40 | +28.3 | % | within 20, **not met** | A |
 | Error after trim | trim search, 1.8 V, 27 C | -0.18 | -0.18 | +0.12 | % | within 0.3 | A |
 | Drift | -40 to 125 C from 27 C, code held | | 1.86 | 1.93 | % | 2 | A |
 | Drift under mismatch | as above | 1.66 | | 2.30 | % | 2, **not met** by 3 of 10 parts | C |
 | Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.17 | 0.43 | 0.52 | % | 1 | A, C |
-| Start-up | en to within 1% of the final frequency | 2.9 | 5.7 | 12.8 | us | 50 | A |
+| Start-up | en to within 1% of the final frequency | 2.9 | 4.7 | 12.8 | us | 50 | A |
 | Supply current, running | clk at its load | 11.2 | 18.4 | 32.0 | uA | 70 at typical | A |
-| Shutdown current | en low | 9.5 | 97.6 | 3007 | nA | 5000, project | A' |
+| Shutdown current | en low | 9.5 | 97.6 | 3007 | nA | 5000, project | A |
 | clk rise time | 10 to 90% | 0.086 | 0.097 | 0.142 | ns | 0.5, project | B |
 | clk fall time | 90 to 10% | 0.065 | 0.069 | 0.086 | ns | 0.5, project | B |
-| Duty cycle | | 49.64 | 49.98 | 50.56 | % | 47 to 53, stretch | A |
+| Duty cycle | | 49.64 | 49.97 | 50.56 | % | 47 to 53, stretch | A |
 | Shortest high or low time | after the first period | 48.5 | 49.1 | | % of period | 40, project | A |
 | Cycle jitter | estimate from .noise | 0.076 | 0.088 | 0.093 | % of period | 0.1, stretch | A |
 | Frequency after a 1 ms supply ramp | en tied to vdd | 0.778 | 1.007 | | MHz | 0.7 to 1.4, project | F |
-| Calibration error | engine and model, 1.8 V, 27 C | *final run* | *final run* | *final run* | % | 0.5 | G |
-| Calibration time | start to done | *final run* | *final run* | *final run* | ms | 8 | G |
-| Model agreement | model frequency against transistors | | *final run* | *final run* | % | 1 | G |
+| Calibration error | engine and model, 1.8 V, 27 C | 0.007 | 0.21 | 0.21 | % | 0.5 | G |
+| Calibration time | start to done | 7.29 | 7.29 | 7.29 | ms | 8 | G |
+| Model agreement | model frequency against transistors, codes 0, 52 and 127 | 0.041 | 0.057 | 0.112 | % | 1 | G |
 
-Cells marked *final run* take calibration.error_pct, calibration.done_ms and
-model.agreement_pct from run G. The power-up ramp was not run at ff_hot.
+The power-up ramp was not run at ff_hot.
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the jitter bench combines the .noise of
@@ -159,23 +157,23 @@ ramp.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Frequency at code 52 (MHz) | 0.995 | 0.772 | 1.266 | A |
-| Frequency at code 52 over 10 samples (MHz) | 0.985 to 1.010 | 0.758 to 0.784 | 1.253 to 1.282 | A |
-| Error before trim, code 52 (%) | -0.45 | -22.8 | +26.6 | A |
-| Error before trim over 10 samples (%) | -1.53 to +0.99 | -24.2 to -21.6 | +25.3 to +28.2 | A |
+| Frequency at code 52 (MHz) | 0.996 | 0.772 | 1.267 | A |
+| Frequency at code 52 over 10 samples (MHz) | 0.984 to 1.009 | 0.758 to 0.784 | 1.252 to 1.283 | A |
+| Error before trim, code 52 (%) | -0.40 | -22.8 | +26.7 | A |
+| Error before trim over 10 samples (%) | -1.58 to +0.93 | -24.2 to -21.6 | +25.2 to +28.3 | A |
 | Code found by the trim search at 1.8 V, 27 C | 51 | 2 | 120 | A |
 | Error after trim at 1.8 V, 27 C (%) | -0.18 | +0.04 | +0.12 | A |
 | Half a code step at that code (%) | 0.22 | 0.28 | 0.17 | A |
 | Drift, -40 to 125 C at the corner's supply (%) | 1.86 (code 51) | 1.91 (code 5) | 1.93 (code 118) | A |
 | Supply change, 1.6 to 1.98 V at the corner's temperature (%) | 0.43 | 0.52 | 0.17 | A |
-| Start-up, nominal and worst sample (us) | 5.7, 6.7 | 9.3, 12.8 | 3.0, 3.2 | A |
-| Supply current running, nominal (uA) | 18.4 | 13.0 | 31.3 | A |
+| Start-up, nominal and worst sample (us) | 4.7, 6.5 | 9.3, 12.8 | 3.0, 3.2 | A |
+| Supply current running, nominal (uA) | 18.4 | 13.0 | 31.2 | A |
 | Supply current running over 10 samples (uA) | 16.2 to 19.1 | 11.2 to 13.6 | 28.9 to 32.0 | A |
-| Shutdown current, nominal (nA) | 97.6 | 9.7 | 2875 | A' |
-| Shutdown current over 10 samples (nA) | 97.3 to 98.6 | 9.5 to 10.0 | 2792 to 3007 | A' |
+| Shutdown current, nominal (nA) | 97.6 | 9.7 | 2875 | A |
+| Shutdown current over 10 samples (nA) | 97.3 to 98.6 | 9.5 to 10.0 | 2792 to 3007 | A |
 | clk rise time, 10 to 90% (ns) | 0.097 | 0.142 | 0.086 | B |
 | clk fall time, 90 to 10% (ns) | 0.069 | 0.086 | 0.065 | B |
-| Duty cycle, nominal (%) | 49.98 | 49.96 | 49.99 | A |
+| Duty cycle, nominal (%) | 49.97 | 49.96 | 49.97 | A |
 | Cycle jitter estimate (%) | 0.088 | 0.076 | 0.093 | A |
 
 The drift and supply benches hold the code that a run at code 52 predicts from
@@ -233,9 +231,12 @@ After en rises the core starts with a boost, the OTA's Miller capacitor
 already holds its working voltage, and the latch waits for the latched ready
 signal. The first clock edge follows 2.9 us after en at tt (8.2 us at
 ss_cold and 1.6 us at ff_hot), and the frequency is within 1% of its final
-value after 5.7 us. VTH settles more slowly, to within 1 mV after 17.7 us. A
-1 ms supply ramp with en tied to vdd also starts the clock, at tt and ss_cold
-(run F).
+value after 4.7 us (run A). VTH settles more slowly, to within 1 mV after
+16.7 us, because it is measured against the end of a 32 us run. At the moment
+en rises, vo1 dips to about -0.55 V for some 100 ns (visible in the middle
+plot), which forward biases the junctions on vo1; this is listed as not met
+below. A 1 ms supply ramp with en tied to vdd also starts the clock, at tt and
+ss_cold (run F).
 
 ![Start-up at tt. clk and en (top), VTH at vo1 (middle) and the supply current averaged over each clock period (bottom). The dashed line is the start-up figure. Run A, osc bench, tt, nominal, extracted core.](plots/startup.png)
 
@@ -276,9 +277,12 @@ around it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Error after calibration, 1.8 V, 27 C (calibration.error_pct, %) | 0.5 | *final run* | *final run* | *final run* | G, model |
-| Start to done (calibration.done_ms, ms) | 8 | *final run* | *final run* | *final run* | G, model |
-| Model against transistors (model.agreement_pct, %) | 1 | *final run* | *final run* | *final run* | G, model and extracted core |
+| Code latched by the engine at 1.8 V, 27 C | | 50 | 2 | 120 | G, model |
+| Error before calibration, code 52, 1.8 V, 27 C (%) | | -0.62 | -21.2 | +29.0 | G, model |
+| Error after calibration, 1.8 V, 27 C (calibration.error_pct, %) | 0.5 | +0.21 | +0.007 | +0.11 | G, model |
+| Start to done (calibration.done_ms, ms) | 8 | 7.29 | 7.29 | 7.29 | G, model |
+| Model against transistors, worst of codes 0, 52 and 127 (model.agreement_pct, %) | 1 | 0.057 | 0.112 | 0.041 | G, model and extracted core |
+| Model against transistors at codes 26 and 90 (%) | | 0.083 | 0.088 | 0.181 | model_check record, model and extracted core |
 
 ## Layout
 
@@ -306,10 +310,9 @@ The items below stand in signoff/pending.
 
 | Item | State |
 |---|---|
-| Untrimmed error within 20% | out of reach at the kit's corners: -24.2 to +28.2% over run A's samples |
+| Untrimmed error within 20% | out of reach at the kit's corners: -24.2 to +28.3% over run A's samples |
 | Untrimmed sigma, design rule of 1% | 1.03%, 1.33% and 0.97% at tt, ss_cold and ff_hot (make mismatch, seed 31, 30, 20 and 20 samples); the comparator's 5.6 mV offset sigma is the largest line |
 | Drift within 2% under mismatch | 1.66 to 2.30% over 10 parts at ss_cold and ff_hot, 3 of them over 2% (run C) |
-| Calibration error, calibration time, model agreement | figures from run G, to be filled |
 | Power-up ramp at ff_hot | not run in CI |
 | Crossings | the whole oscillator trimmed at 1.8 V and 27 C and then run at the crossings is not run yet; at ff, 125 C, 1.6 V with res and cap high the clock reads 0.981 MHz at code 0, so a trim there cannot reach 1 MHz |
 | Enable transient | when en rises, vo1 dips to about -0.55 V for some 100 ns, because the OTA's inner nodes float up while en is low and fall through the input pair's gate capacitance at enable; the clock still starts within the start-up limit (design notes, Enable transient on vo1) |
