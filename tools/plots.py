@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscbench  # noqa: E402
 import oscmeasure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -20,7 +21,6 @@ COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 NOMINAL_CODE = 52
 TARGET_MHZ = 1.0
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-TABLE_LINE = re.compile(r"^rout1_code(\d+)_kohm\s*=\s*(\S+)\s*$")
 SIZE = (5.0, 3.2)
 DPI = 100
 
@@ -178,14 +178,10 @@ def frequency_supply(runs, judged, path):
 def rout_table(path):
     if not path.exists():
         raise PlotError(f"missing {path}")
-    table = {}
-    for line in path.read_text().splitlines():
-        match = TABLE_LINE.match(line.strip())
-        if match:
-            table[int(match.group(1))] = float(match.group(2))
-    if sorted(table) != list(range(128)):
-        raise PlotError(f"{path} holds {len(table)} of 128 codes")
-    return table
+    try:
+        return oscbench.parse_table(path.read_text())
+    except oscmeasure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def frequency_code(runs, judged, path):
