@@ -7,11 +7,6 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import oscbench  # noqa: E402
 import oscmeasure  # noqa: E402
@@ -87,8 +82,16 @@ def verdict(runs):
     return f"{', '.join(str(run) for run in runs)}: signoff sim, no verdict"
 
 
+def pyplot():
+    # matplotlib is loaded only to draw, so that the readers run without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
 def new_axes(xlabel, ylabel):
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    figure, axes = pyplot().subplots(figsize=SIZE, dpi=DPI)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, linewidth=0.4, alpha=0.6)
@@ -98,7 +101,7 @@ def new_axes(xlabel, ylabel):
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    pyplot().close(figure)
     print(f"wrote {path}")
 
 
@@ -224,7 +227,7 @@ def startup(runs, judged, path, corner="tt"):
     edges = [time[0], start] + [edge for edge in rises if edge > start]
     means = [oscmeasure.average(time, current, left, right) for left, right in zip(edges, edges[1:])]
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(SIZE[0], 4.2), dpi=DPI)
+    figure, (top, middle, bottom) = pyplot().subplots(3, 1, sharex=True, figsize=(SIZE[0], 4.2), dpi=DPI)
     microseconds = [1e6 * (moment - start) for moment in time]
     top.plot(microseconds, clock, color="black", linewidth=0.5)
     top.plot(microseconds, enable, color="tab:orange", linewidth=0.8)
