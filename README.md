@@ -313,7 +313,9 @@ its time is the wall time of the bench. The whole CI run took 34.1 minutes
 on 8 cores, over the 30 minutes that the project aims at: the benches ended
 at 28.7 minutes, with the model bench last because it follows the 30 osc
 samples in signoff's order, and the three planted faults then took 5.5
-minutes (listed in signoff/pending as ci-time). Every bench at one corner ran
+minutes (listed in signoff/pending as ci-time). A later run on commit c3eab2a,
+whose benches are the same, gave every figure above unchanged and took 43.5
+minutes, with the same osc runs a third slower. Every bench at one corner ran
 under the 10 minutes that design review T9 asks for, except the power-up ramp
 at tt (19.8 minutes), which runs from the start beside the rest, and the
 drift bench at its longest corner (624 s).
