@@ -116,21 +116,20 @@ def start_delay(table, supply):
     return starts[0] - enable[0]
 
 
-def ramp_lines(supply, code, period_us, name):
-    stop = LATCH_RELEASE_US + STOP_MARGIN * (RAMPS_SKIPPED + RAMPS_MEASURED + 1) * period_us
-    return trim_alters(code, supply) + [
-        f"tran 1n {stop:.4g}u 0 {STEP}",
-        f"wrdata {name}_{code}.txt v(en) v(vc1) v(vc2) v(vo1) v(phi) v(phib) v(ich)", "destroy all"]
-
-
 def ramp_head(supply):
     body = (ROOT / "benches" / "model_ramp.sp").read_text().splitlines()[1:]
     return header_lines("model ramp") + SETTINGS + [f".param supply={supply}", f".param {bits(NOMINAL_CODE)}"] + body
 
 
-def ramp_hold(supply):
-    return ["set wr_singlescale", "set wr_vecnames", "save en vc1 vc2 vo1 phi phib ich",
-            f"alter @ven[pwl] = [ 0 {supply} 1 {supply} ]"]
+def ramp_deck(supply, code, period_us):
+    """Ramps from the operating point at one code, with the core's en high throughout."""
+    stop = LATCH_RELEASE_US + STOP_MARGIN * (RAMPS_SKIPPED + RAMPS_MEASURED + 1) * period_us
+    return ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames",
+                                "save en vc1 vc2 vo1 phi phib ich",
+                                f"alter @ven[pwl] = [ 0 {supply} 1 {supply} ]"] + trim_alters(code, supply) + [
+        f"tran 1n {stop:.4g}u 0 {STEP}",
+        f"wrdata model_ramp_{code}.txt v(en) v(vc1) v(vc2) v(vo1) v(phi) v(phib) v(ich)", "destroy all",
+        ".endc", ".end"]
 
 
 def simulate_together(decks, directory):
@@ -145,9 +144,8 @@ def nominal_ramps(directory, supply):
     start_lines = ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
                                        f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
                                        "wrdata model_start.txt v(en) v(phib)", ".endc", ".end"]
-    ramp_lines_nominal = (ramp_head(supply) + [".control"] + ramp_hold(supply)
-                          + ramp_lines(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ, "model_ramp") + [".endc", ".end"])
-    simulate_together({"model_start": start_lines, "model_ramp": ramp_lines_nominal}, directory)
+    simulate_together({"model_start": start_lines, "model_ramp": ramp_deck(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ)},
+                      directory)
     start = start_delay(oscmeasure.read_table(directory / "model_start.txt"), supply)
     return start, ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{NOMINAL_CODE}.txt"), supply)
 
@@ -159,11 +157,8 @@ def nominal_period_us(ramp):
 def other_ramps(directory, supply, table, codes, nominal):
     """Ramps at the other codes, side by side, with run lengths scaled from the nominal period."""
     others = [code for code in codes if code != NOMINAL_CODE]
-    decks = {}
-    for code in others:
-        period_us = nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE]
-        decks[f"model_ramp_code{code}"] = (ramp_head(supply) + [".control"] + ramp_hold(supply)
-                                           + ramp_lines(supply, code, period_us, "model_ramp") + [".endc", ".end"])
+    decks = {f"model_ramp_code{code}": ramp_deck(supply, code, nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
+             for code in others}
     if decks:
         simulate_together(decks, directory)
     ramps = {NOMINAL_CODE: nominal}
@@ -239,13 +234,10 @@ def block_parameters(table, ramps, core):
     return found
 
 
-def check_codes(codes):
+def finish_parameters(directory, supply, table, codes, start, nominal):
+    """The ramps at the other codes and the core bench, then the model's files and parameters."""
     if NOMINAL_CODE not in codes:
         raise MeasureError(f"the block benches must run at the nominal code {NOMINAL_CODE}")
-
-
-def finish_parameters(directory, supply, table, codes, start, nominal):
-    """The remaining ramps and the core bench, then the model's files and parameters."""
     ramps = other_ramps(directory, supply, table, codes, nominal)
     core = core_bench(directory, supply, {code: ramps[code]["ich_v"] for code in codes})
     found = block_parameters(table, ramps, core)
@@ -261,15 +253,6 @@ def finish_parameters(directory, supply, table, codes, start, nominal):
         "start": start,
         "codes": found,
     }
-
-
-def parameters(directory, supply, codes=CODES):
-    """Write the ROUT file and the per-code file, and return the model's parameters for this
-    corner, from the routpair table, the ramp bench and the core bench at each of codes."""
-    check_codes(codes)
-    table = oscbench.rout_table(directory)
-    start, nominal = nominal_ramps(directory, supply)
-    return finish_parameters(directory, supply, table, codes, start, nominal)
 
 
 def compile_model(directory, parameters, testbench, top, sources=(), options=()):
