@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow model-check routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow model-check routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep rampstart-1ms
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -113,6 +113,11 @@ drift-sweep: layout
 	RECORD_JOBS=1 tools/record.sh -n drift_sweep_tt -a code=51 -a temp=$(SWEEP_TEMPS) drift_sweep tt
 	RECORD_JOBS=1 tools/record.sh -n drift_sweep_ss_cold -a code=5 -a temp=$(SWEEP_TEMPS) drift_sweep ss_cold
 	RECORD_JOBS=1 tools/record.sh -n drift_sweep_ff_hot -a code=118 -a temp=$(SWEEP_TEMPS) drift_sweep ff_hot
+
+# the whole oscillator from a 1 ms supply ramp with en tied high, at the three corners side by
+# side (10 to 17 minutes each, one thread each); CI judges the 200 us ramp
+rampstart-1ms: layout
+	RECORD_JOBS=1 tools/record.sh -p -c signoff/powerup.toml -n rampstart_1ms -a ramp=1e-3 rampstart tt ss_cold ff_hot
 
 # codes that the parts need at 1.8 V and 27 C at the stacked process corners
 trim-reach: layout

@@ -397,7 +397,9 @@ Each figure was then taken back to the run that it needs:
   were cut to 36 us. Guides are now 28 us (18 edges at ss) and the drift and
   supply runs 40 us (30 edges at ss_cold and -40 C).
 * The power-up ramp has its own configuration, signoff/powerup.toml, which
-  CI starts with the others, so that its two runs do not start last.
+  CI started with the others, so that its two runs did not start last (since
+  replaced by a 200 us ramp that CI runs first: CI load and the power-up
+  ramp, below).
 * With the model, calibration and engine benches added, the CI run of commit
   4961ed5 took 34.5 minutes. The model bench (three whole-oscillator runs a
   corner at reltol 1e-4 beside its block benches) starts after the 30 osc
@@ -696,3 +698,49 @@ runs the engine (rtl/cal_engine.sv) around the model for up to 8 ms in
 Icarus, with start tied to en. A second model instance held at code 52
 gives the error before trim. The bench fails when the engine raises error
 or done does not come.
+
+CI load and the power-up ramp
+-----------------------------
+
+A clean-clone CI run of commit 8c5a0b9 ended SIGNOFF FAIL powerup: both
+1 ms power-up ramps, at tt and ss_cold, passed signoff's 30-minute limit
+(design review U16). A second run of the same commit passed with the tt
+ramp at 1,362 s; the project's own CI run of commit a45b0eb had taken 1,190
+s. Two causes added up:
+
+* The ramp was long. With en tied to a 1 ms supply ramp the clock starts at
+  0.63 ms at tt, 0.79 ms at ss_cold and 0.56 ms at ff_hot, at 1.14, 1.26 and
+  1.10 V, and the run then holds 250 to 480 us of clock at a 20 ns step:
+  820, 570 and 998 s, the three side by side on an otherwise quiet machine
+  (rampstart_1ms record).
+* .ci/run started every configuration at once: spreadtrim with signoff's
+  default jobs, powerup with two and each drawn cell with one, some 14
+  ngspice processes on 8 cores, and the model bench's five side-by-side
+  runs at each of three corners brought the load to 18. A run's time then
+  depends on how many share its core.
+
+The fix has three parts.
+
+1. CI judges a 200 us ramp (power_up_ramp, now at tt, ss_cold and ff_hot),
+   still slow against the core's start of a few microseconds; the run ends
+   40 us after the ramp, and the post script fails unless all 20 periods of
+   its final window lie after the supply has reached its final value. The
+   1 ms ramp is a recorded make target at the three corners (make
+   rampstart-1ms, rampstart_1ms record).
+2. No more simulator processes than cores. .ci/run runs the smaller
+   configurations first, packed into nproc cores (the power-up ramp's three
+   corners side by side, each drawn cell with one), then spreadtrim alone.
+   The model bench holds model_jobs ngspice processes a run (a [vars] entry,
+   2 from six cores up, else 1), and its three corners may run at once, so
+   spreadtrim's -j is the largest J with J + min(J, 3) (model_jobs - 1) at
+   most nproc: 5 on 8 cores. The calibration bench runs its block benches
+   one at a time (16 s more at most), and the engine flow runs on one thread,
+   with the same violations and slacks as on two (0, 20.255 and 0.092 ns).
+3. Signoff's patience is left as it is: a longer time-out only makes a slow
+   run slower to judge.
+
+The model bench at ff_hot, its slowest corner, took 337 s of wall and 948 s
+of CPU with five processes at once and up to three more on the machine,
+and 416 s of wall and 679 s of CPU with two at once, with the same
+agreement figure (0.041%). Its simulations one at a time would take about
+16 minutes, which is why it keeps two.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice by reading, before anything was simulated. The
 table keeps each finding that held, its severity, what was done about it, and
 the bench, test or run that covers it. R1 to R13 are from the first review,
-S1 to S4 from the second, and T1 to T12 from the review of the first cut,
-which ran the first cut outside CI. "Not run yet" means that no bench or run
+S1 to S4 from the second, T1 to T12 from the review of the first cut,
+which ran the first cut outside CI, and U16 and U20 from the reviews of the
+landed design and of the queued issues (the other U items belong to later
+issues and are not in the table yet). "Not run yet" means that no bench or run
 covers the finding so far; those items are also in signoff/pending.
 
 .. list-table::
@@ -142,8 +144,8 @@ covers the finding so far; those items are also in signoff/pending.
      - Ready is cleared whenever the start-up detector sees low current; set
        and reset together discharge both capacitors
      - power_up_ramp row (rampstart bench): whole oscillator with en tied to
-       a 1 ms supply ramp, at tt and ss_cold; ff_hot is outside CI for time
-       and listed in signoff/pending
+       a 200 us supply ramp, at tt, ss_cold and ff_hot; the 1 ms ramp at the
+       three corners is recorded (make rampstart-1ms, rampstart_1ms record)
    * - T1
      - Dead clock at ss_cold under mismatch: the core held at 60% of its
        current by the start-up clamp, whose release node sat at an inverter's
@@ -267,3 +269,24 @@ covers the finding so far; those items are also in signoff/pending.
      - crossings_refcore_headroom record: at the cold crossing the trimmed
        code is 117, where MK1's margin lies between +8 and -8 mV (codes 112
        and 120); MPD1 keeps 0.69 V. Listed in signoff/pending
+   * - U16
+     - CI fails on a slower run: both 1 ms power-up ramps passed signoff's
+       30-minute limit with some 14 ngspice processes on 8 cores
+     - High
+     - CI judges a 200 us ramp at all three corners, and the 1 ms ramp is
+       recorded; .ci/run never runs more simulator processes than cores:
+       the smaller configurations packed into the cores first, then
+       spreadtrim with its -j reduced by the model bench's side-by-side runs
+       (model_jobs), the calibration bench and the engine flow at one
+       process each (design notes, CI load and the power-up ramp)
+     - two .ci/run runs on clean clones with an empty HOME, with the longest
+       run of each configuration and the whole time in the README's
+       bench-time table
+   * - U20
+     - A later draw could replace the spread row's attempt records
+     - Medium
+     - The three attempts (centring, the mismatch cut, larger KL and KP
+       copies) are frozen copies in doc/records/attempts, which no make
+       target writes, and the lock's out_of_reach names them
+     - signoff's lock item and the spread row, which prints as unmet and
+       recorded out of reach; the three files

@@ -89,7 +89,7 @@ def main():
 
     env = dict(os.environ, ENGINE_ROOT=str(ROOT), PYTHONDONTWRITEBYTECODE="1")
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT}/flow/config.mk",
-         f"WORK_HOME={work}", "NUM_CORES=2",
+         f"WORK_HOME={work}", "NUM_CORES=1",
          f"SLOW_LIB_FILES={liberty_dir / LIBERTY['slow']}",
          f"FAST_LIB_FILES={liberty_dir / LIBERTY['fast']}", "finish"], work / "flow.log", env)
 
@@ -105,7 +105,7 @@ def main():
     script.write_text(SLACK_TCL.format(
         odb=results / "6_final.odb", sdc=results / "6_final.sdc", spef=results / "6_final.spef",
         slow=liberty_dir / LIBERTY["slow"], fast=liberty_dir / LIBERTY["fast"]))
-    run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit", str(script)],
+    run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
         work / "slack.log")
     setup, hold = worst_slacks_ns((work / "slack.log").read_text())
 

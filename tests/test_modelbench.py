@@ -1,6 +1,8 @@
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -196,3 +198,34 @@ def test_bench_fails_outside_signoff(monkeypatch):
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def most_at_once(monkeypatch, jobs, decks=5):
+    """The largest number of simulations that simulate_together runs at once with `jobs` slots."""
+    active, peak, lock = [0], [0], threading.Lock()
+
+    def fake(name, lines, directory):
+        with lock:
+            active[0] += 1
+            peak[0] = max(peak[0], active[0])
+        time.sleep(0.05)
+        with lock:
+            active[0] -= 1
+        return name
+
+    monkeypatch.setattr(modelbench.oscbench, "simulate", fake)
+    monkeypatch.setattr(modelbench, "SLOTS", modelbench.SLOTS)
+    modelbench.set_jobs(jobs)
+    names = modelbench.simulate_together({f"deck{index}": [] for index in range(decks)}, Path("."))
+    assert names == [f"deck{index}" for index in range(decks)]
+    return peak[0]
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3])
+def test_simulations_held_to_the_slots(monkeypatch, jobs):
+    assert most_at_once(monkeypatch, jobs) == jobs
+
+
+def test_no_slot_fails():
+    with pytest.raises(MeasureError):
+        modelbench.set_jobs(0)

@@ -159,18 +159,71 @@ def test_command_prints_figures(tmp_path):
     assert "duty_pct = 50\n" in result.stdout
 
 
+def ramp_table(periods, first_rise, ramp_end, duty=0.5):
+    """A clock as clock_table gives it, with a supply that rises linearly to VDD at ramp_end."""
+    table = clock_table(periods, duty, first_rise=first_rise)
+    table["v(vdd)"] = [VDD * min(moment / ramp_end, 1.0) for moment in table["time"]]
+    return table
+
+
 def test_ramp_figures():
-    table = clock_table([2.0e-6] * 5 + [1.0e-6] * 22, 0.5, first_rise=500e-6)
+    # 5 slow periods while the supply rises, then 95 of 1 us; the supply reaches VDD at 560 us
+    table = ramp_table([2.0e-6] * 5 + [1.0e-6] * 95, first_rise=500e-6, ramp_end=560e-6)
     figures = oscmeasure.ramp_figures(table, VDD)
     assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-6)
     assert figures["first_edge_us"] == pytest.approx(500.0, abs=1e-6)
-    assert figures["edges"] == 28
+    assert figures["first_edge_vdd_v"] == pytest.approx(VDD * 500 / 560, rel=1e-3)
+    assert figures["ramp_end_us"] == pytest.approx(0.999 * 560, rel=1e-3)
+    assert figures["edges"] == 101
+
+
+def test_ramp_half_frequency():
+    table = ramp_table([2.0e-6] * 40, first_rise=500e-6, ramp_end=520e-6)
+    assert oscmeasure.ramp_figures(table, VDD)["freq_mhz"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_ramp_without_clock_fails():
-    table = clock_table([1.0e-6] * 3, 0.5)
+    table = ramp_table([1.0e-6] * 3, first_rise=2.5e-6, ramp_end=1e-6)
     with pytest.raises(oscmeasure.MeasureError):
         oscmeasure.ramp_figures(table, VDD)
+
+
+def test_ramp_window_before_supply_settles_fails():
+    # 30 periods of 1 us from 500 us, the supply reaching VDD only at 520 us, inside the final 20
+    table = ramp_table([1.0e-6] * 30, first_rise=500e-6, ramp_end=520e-6)
+    with pytest.raises(oscmeasure.MeasureError, match="before the supply"):
+        oscmeasure.ramp_figures(table, VDD)
+
+
+def test_ramp_supply_short_of_vdd_fails():
+    table = ramp_table([1.0e-6] * 30, first_rise=500e-6, ramp_end=500e-6)
+    table["v(vdd)"] = [0.98 * value for value in table["v(vdd)"]]
+    with pytest.raises(oscmeasure.MeasureError, match="never reaches"):
+        oscmeasure.ramp_figures(table, VDD)
+
+
+def test_ramp_without_supply_column_fails():
+    table = ramp_table([1.0e-6] * 30, first_rise=500e-6, ramp_end=400e-6)
+    del table["v(vdd)"]
+    with pytest.raises(oscmeasure.MeasureError, match="no column"):
+        oscmeasure.ramp_figures(table, VDD)
+
+
+def test_ramp_stopped_clock_fails():
+    table = ramp_table([1.0e-6] * 30, first_rise=500e-6, ramp_end=400e-6)
+    table["time"].append(table["time"][-1] + 10e-6)
+    for name in ("v(clk)", "v(en)", "i(vmeas)", "v(vdd)"):
+        table[name].append(table[name][-1])
+    with pytest.raises(oscmeasure.MeasureError, match="stopped"):
+        oscmeasure.ramp_figures(table, VDD)
+
+
+def test_ramp_command_line(tmp_path):
+    write(ramp_table([1.0e-6] * 30, first_rise=500e-6, ramp_end=400e-6), tmp_path / "rampstart.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "oscmeasure.py"), str(tmp_path / "rampstart.txt"),
+                             "--ramp", "--vdd", "1.8"], capture_output=True, text=True, check=True)
+    assert "freq_mhz = 1\n" in result.stdout
+    assert "first_edge_vdd_v = 1.8\n" in result.stdout
 
 
 @pytest.mark.parametrize("duty", [0.5, 0.4, 0.6])

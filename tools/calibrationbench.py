@@ -46,6 +46,8 @@ def ramp_codes(table, nominal, target_mhz=1.0):
 
 
 def main():
+    # the block benches run one ngspice process at a time (modelbench's slots stay at one),
+    # so that .ci/run counts this bench as one process
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
     table = rout_table(directory)

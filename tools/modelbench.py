@@ -5,12 +5,13 @@ import math
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import oscbench
 import oscmeasure
-from oscbench import NOMINAL_CODE, ROOT, bits, environment, header_lines, simulate
+from oscbench import NOMINAL_CODE, ROOT, bits, environment, header_lines
 from oscmeasure import MeasureError
 
 MODEL = ROOT / "model" / "spreadtrim_model.sv"
@@ -42,8 +43,35 @@ STOP_MARGIN = 1.05
 MIN_FREQ_MHZ = 0.7
 
 MODEL_PERIODS = 20
+
 TABLE_LINE = re.compile(r"^(ibr|ich|vth)_code(\d+)\s*=\s*(\S+)\s*$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+class Slots:
+    """At most `jobs` ngspice processes of one run of a bench at once, however many of its
+    threads want one, so that .ci/run can count them against the machine's cores."""
+
+    def __init__(self, jobs):
+        if jobs < 1:
+            raise MeasureError(f"a bench needs at least one ngspice process, not {jobs}")
+        self.jobs = jobs
+        self.free = threading.BoundedSemaphore(jobs)
+
+
+# one process at a time unless main() is given --jobs
+SLOTS = Slots(1)
+
+
+def set_jobs(jobs):
+    global SLOTS
+    SLOTS = Slots(jobs)
+
+
+def simulate(name, lines, directory):
+    """oscbench.simulate, once this run holds one of its slots."""
+    with SLOTS.free:
+        return oscbench.simulate(name, lines, directory)
 
 
 def write_rout_file(table, path):
@@ -133,7 +161,8 @@ def ramp_deck(supply, code, period_us):
 
 
 def simulate_together(decks, directory):
-    """Several decks at once, each in an ngspice process of its own (one thread each)."""
+    """Several decks side by side, each in an ngspice process of its own (one thread each),
+    as many at once as the run's slots allow."""
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         runs = [pool.submit(simulate, name, lines, directory) for name, lines in decks.items()]
         return [run.result() for run in runs]
@@ -339,7 +368,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", type=lambda text: tuple(int(code) for code in text.split(",")), default=CODES,
                         help="codes at which the model is compared with the whole oscillator")
-    compared = parser.parse_args().codes
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes that the bench may run at once")
+    args = parser.parse_args()
+    compared = args.codes
+    set_jobs(args.jobs)
     if not compared or not all(0 <= code < oscbench.CODES for code in compared):
         raise MeasureError(f"codes to compare must lie in 0 to {oscbench.CODES - 1}")
     directory = Path(environment("SIGNOFF_DIR"))
@@ -348,7 +380,7 @@ def main():
     start, nominal = nominal_ramps(directory, supply)
 
     # the whole oscillator at each code runs beside the remaining block benches, one
-    # ngspice process each, with its length from the start and the nominal period
+    # ngspice process each as the slots allow, with its length from the start and the nominal period
     stops = {code: stop_us(start, 1e-6 * nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
              for code in compared}
     with ThreadPoolExecutor(max_workers=len(compared) + 1) as pool:

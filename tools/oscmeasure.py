@@ -19,6 +19,8 @@ EDGE_HIGH = 0.9
 EDGE_POINTS = 4
 # en counts as low until it has moved by this share of the supply
 ENABLE_STILL = 0.001
+# a supply ramp has ended once the supply is within this share of vdd
+RAMP_REACHED = 0.999
 # the two halves of the time with en low must agree within this share, or within 0.1 nA
 SHUTDOWN_DRIFT = 0.05
 SHUTDOWN_FLOOR = 1e-10
@@ -85,6 +87,16 @@ def average(time, values, start, stop):
 
         total += 0.5 * (at(left) + at(right)) * (right - left)
     return total / (stop - start)
+
+
+def value_at(time, values, moment):
+    """A column's value at a moment inside the run, on the straight line between its points."""
+    for index in range(1, len(time)):
+        if time[index - 1] <= moment <= time[index]:
+            span = time[index] - time[index - 1]
+            share = (moment - time[index - 1]) / span if span > 0 else 0.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"{moment * 1e6:.4g} us lies outside the run")
 
 
 def first_settled(values, final, band):
@@ -159,14 +171,26 @@ def trim_margin(frequency, code):
     return needed, min(needed, TRIM_CODES - 1 - needed)
 
 
-def ramp_figures(table, vdd, clock="v(clk)"):
-    """Clock after a supply ramp: when it began and its final frequency."""
+def ramp_figures(table, vdd, clock="v(clk)", supply="v(vdd)"):
+    """Clock after a supply ramp: the supply when it began, and its final frequency over the
+    last FINAL_PERIODS periods, all of which must lie after the supply has reached vdd."""
     time = column(table, "time")
+    rail = column(table, supply)
+    reached = next((moment for moment, value in zip(time, rail) if value >= RAMP_REACHED * vdd), None)
+    if reached is None:
+        raise MeasureError(f"the supply never reaches {RAMP_REACHED:.3g} of {vdd} V")
     rises = crossings(time, column(table, clock), vdd / 2, True)
     if len(rises) < FINAL_PERIODS + 1:
         raise MeasureError(f"only {len(rises)} rising clock edges")
-    final = (rises[-1] - rises[-FINAL_PERIODS - 1]) / FINAL_PERIODS
-    return {"freq_mhz": 1e-6 / final, "first_edge_us": rises[0] * 1e6, "edges": len(rises)}
+    window = rises[-FINAL_PERIODS - 1:]
+    if window[0] <= reached:
+        raise MeasureError(f"the final window starts at {window[0] * 1e6:.4g} us, before the supply "
+                           f"reaches {vdd} V at {reached * 1e6:.4g} us")
+    final = (window[-1] - window[0]) / FINAL_PERIODS
+    if time[-1] - rises[-1] > STOPPED_PERIODS * final:
+        raise MeasureError(f"the clock stopped at {rises[-1] * 1e6:.4g} us")
+    return {"freq_mhz": 1e-6 / final, "first_edge_us": rises[0] * 1e6,
+            "first_edge_vdd_v": value_at(time, rail, rises[0]), "ramp_end_us": reached * 1e6, "edges": len(rises)}
 
 
 def edge_times(time, values, vdd):
@@ -263,7 +287,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--prefix", default="")
     parser.add_argument("--probe", action="store_true", help="also print vx and vo1 settling")
-    parser.add_argument("--ramp", action="store_true", help="supply ramp: first edge and final frequency only")
+    parser.add_argument("--ramp", action="store_true",
+                        help="supply ramp: first edge, the supply there, and final frequency after the ramp")
     parser.add_argument("--edges", action="store_true", help="clock edges only: slowest 10-90%% rise and fall")
     parser.add_argument("--shutdown", action="store_true", help="also print the supply current before en rises")
     parser.add_argument("--code", type=int, help="the run's trim code: also print the code needed for 1 MHz")
@@ -281,7 +306,7 @@ def main():
 
         if args.ramp:
             figures = ramp_figures(table, float(args.vdd))
-            for name in ("freq_mhz", "first_edge_us", "edges"):
+            for name in ("freq_mhz", "first_edge_us", "first_edge_vdd_v", "ramp_end_us", "edges"):
                 print(f"{prefix}{name} = {figures[name]:.6g}")
             continue
         if args.edges:

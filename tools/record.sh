@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # runs one bench at the given corners and keeps what it printed under doc/records
-#   tools/record.sh [-c CONFIG] [-n NAME] [-s SAMPLES] [-r SEED] [-a NAME=VALUE] [-S] BENCH CORNER...
+#   tools/record.sh [-c CONFIG] [-n NAME] [-s SAMPLES] [-r SEED] [-a NAME=VALUE] [-S] [-p] BENCH CORNER...
+# -p runs the corners side by side, each with RECORD_JOBS cores, in place of one after another
 set -euo pipefail
 
 config=signoff/spreadtrim.toml
@@ -9,7 +10,8 @@ samples=0
 seed=""
 at=()
 schematic=""
-while getopts "c:n:s:r:a:S" option; do
+side_by_side=""
+while getopts "c:n:s:r:a:Sp" option; do
   case "$option" in
     c) config=$OPTARG ;;
     n) name=$OPTARG ;;
@@ -17,6 +19,7 @@ while getopts "c:n:s:r:a:S" option; do
     r) seed=$OPTARG ;;
     a) at+=(--at "$OPTARG") ;;
     S) schematic=--schematic ;;
+    p) side_by_side=yes ;;
     *) echo "record: unknown option" >&2; exit 2 ;;
   esac
 done
@@ -29,8 +32,30 @@ draw=(--samples "$samples")
 [ -z "$seed" ] || draw+=(--seed "$seed")
 [ -z "$schematic" ] || draw+=("$schematic")
 
-mkdir -p doc/records
+mkdir -p "$(dirname "doc/records/$name")"
 out=doc/records/$name.txt
+logs=$(mktemp -d)
+
+# one signoff sim a corner, into its own folder; its exit status is kept beside its log
+simulate() {
+  local corner=$1 status=0
+  signoff sim "$config" "$bench" --corner "$corner" "${draw[@]}" "${at[@]}" -j "${RECORD_JOBS:-2}" \
+    --out "build/record/$name/$corner" > "$logs/$corner.log" 2>&1 || status=$?
+  echo "$status" > "$logs/$corner.status"
+}
+pids=()
+for corner in "$@"; do
+  if [ -n "$side_by_side" ]; then
+    simulate "$corner" &
+    pids+=($!)
+  else
+    simulate "$corner"
+  fi
+done
+for pid in "${pids[@]}"; do
+  wait "$pid"
+done
+
 {
   if [ -n "$schematic" ]; then
     drawn="every cell simulated as schematic"
@@ -41,10 +66,7 @@ out=doc/records/$name.txt
   for corner in "$@"; do
     echo "## $corner"
     folder=build/record/$name/$corner
-    log=$(mktemp)
-    status=0
-    signoff sim "$config" "$bench" --corner "$corner" "${draw[@]}" "${at[@]}" -j "${RECORD_JOBS:-2}" \
-      --out "$folder" > "$log" 2>&1 || status=$?
+    status=$(cat "$logs/$corner.status")
     [ "$status" = 0 ] || echo "# signoff sim exited with $status at $corner"
     # a deck bench leaves run.log in each run folder, a command bench command.log
     runs=$(find "$folder" \( -name run.log -o -name command.log \) | sort)
@@ -57,8 +79,9 @@ out=doc/records/$name.txt
       [ -n "$figures" ] || { echo "record: no figures in $directory" >&2; exit 1; }
       echo "$figures"
     done
-    grep -E "^($bench|row) " "$log" | sed 's/^/# /'
+    grep -E "^($bench|row) " "$logs/$corner.log" | sed 's/^/# /'
   done
 } > "$out.tmp"
+rm -rf "$logs"
 mv "$out.tmp" "$out"
 echo "wrote $out"

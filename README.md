@@ -350,9 +350,9 @@ that everything that failed is listed in signoff/pending.
 | `make sim` | draws the cells, then the whole oscillator at typical, nominal code; prints frequency and supply current |
 | `make test` | makes its own venv with pytest under build/, then the measurement scripts' tests and the generated netlist check |
 | `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
-| `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/ with no more simulator processes than cores, and prints each configuration's bench times, its own wall time and signoff/pending |
 | `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
-| `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), and the frequency from -40 to 125 C in eight steps at the drift bench's codes |
+| `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep`, `make rampstart-1ms` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), the frequency from -40 to 125 C in eight steps at the drift bench's codes, and the whole oscillator from a 1 ms supply ramp at the three corners |
 | `make engine-bench`, `make engine-reset`, `make engine-flow` | the engine's Icarus benches and its OpenROAD flow outside signoff, each in its own folder under build/ |
 | `make model-check` | the model against the whole oscillator at codes 26 and 90 at the three corners, recorded in doc/records |
 | `make lock` | copies the locked limits from the shared lock folder |
@@ -365,16 +365,30 @@ and short guide runs; only the full-length runs at the chosen codes are
 judged. Clock figures, including the shortest pulse and the code each part
 needs, come from tools/oscmeasure.py, tested in tests/. Every
 whole-oscillator run is trap with a 3 ns maximum step (20 ns for the power-up
-ramp) and chgtol=1e-16, chosen on the convergence runs, and each stops once
+ramps) and chgtol=1e-16, chosen on the convergence runs, and each stops once
 its figures are made (design notes, Integration method and step, Run
 lengths).
 
 The power-up ramp row has its own configuration, signoff/powerup.toml, with
 the same cells and drawn layouts as signoff/spreadtrim.toml (both, and
-benches/crossings.toml, include signoff/oscillator.common.toml), so that CI starts
-its two long runs with the rest rather than after them (signoff runs a
-configuration's benches in the order of its rows, and the locked rows come
-first).
+benches/crossings.toml, include signoff/oscillator.common.toml). Its bench,
+benches/rampstart.sp, ties en to the supply through 10 kOhm while the supply
+rises from 0 V, so the core, the OTA and the latch wake together from a low
+supply; it shows that the clock starts on its own, at what supply, and ends at
+its frequency once the supply has settled (the post script fails unless the
+final 20 periods all lie after the ramp). CI judges a 200 us ramp at the
+three corners; the 1 ms ramp is recorded at the three corners (make
+rampstart-1ms), because its runs take 10 to 17 minutes each. The core's own
+1 ms ramp (corestart, core_startup row) stays in CI.
+
+.ci/run never runs more simulator processes than the machine has cores
+(nproc): it runs the smaller configurations first, packed into the cores (the
+power-up ramp's three corners side by side, each drawn cell with one), then
+signoff/spreadtrim.toml alone. There every bench run is one ngspice process
+except the model bench's, which holds model_jobs (a [vars] entry, 2 from six
+cores up, else 1), and its three corners may run at once, so spreadtrim's -j
+is the largest J with J + min(J, 3) (model_jobs - 1) at most nproc: 5 on
+8 cores. The engine flow runs on one thread.
 
 Each drawn cell has its own configuration (signoff/refcore.toml, ota.toml,
 comparator.toml, timing.toml) with the three corners, one row on that block,
