@@ -108,7 +108,8 @@ extracted cells.
 | C | `make mismatch` (drift_mismatch and supply_mismatch records) | 5 samples, seed 31, at ss_cold and ff_hot |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
-| F | `signoff run signoff/powerup.toml` in CI on the clone of run A (rampstart bench) | nominal, tt and ss_cold |
+| F | `signoff run signoff/powerup.toml` in the two CI runs of commit 01a6ab6 (rampstart bench, 200 us supply ramp), the same figures in both | nominal, tt, ss_cold and ff_hot |
+| I | `make rampstart-1ms` (rampstart_1ms record): the rampstart bench with a 1 ms supply ramp | nominal, tt, ss_cold and ff_hot |
 | G | the model and calibration benches of run A: the real-number model with its parameters from block benches on the same netlists, and the engine around it in Icarus | nominal |
 | H | `make drift-sweep` (drift_sweep bench, drift_sweep records): the osc deck at the code that run A's drift bench held, one run at each of -40, -20, 0, 27, 50, 75, 100 and 125 C at the corner's supply | nominal |
 
@@ -141,12 +142,13 @@ signoff/spreadtrim.toml) or "stretch".
 | Duty cycle | | 49.64 | 49.97 | 50.56 | % | 47 to 53, stretch | A |
 | Shortest high or low time | after the first period | 48.5 | 49.1 | | % of period | 40, project | A |
 | Cycle jitter | estimate from .noise | 0.076 | 0.088 | 0.093 | % of period | 0.1, stretch | A |
-| Frequency after a 1 ms supply ramp | en tied to vdd | 0.778 | 1.007 | | MHz | 0.7 to 1.4, project | F |
+| Frequency after a 200 us supply ramp | en tied to vdd, mean of 20 periods after the ramp | 0.779 | 1.005 | 1.290 | MHz | 0.7 to 1.4, project | F |
+| Supply at the first clock edge, 200 us ramp | en tied to vdd | 1.18 | 1.31 | 1.50 | V | | F |
+| Frequency after a 1 ms supply ramp | en tied to vdd | 0.778 | 1.007 | 1.292 | MHz | 0.7 to 1.4, project row at 200 us | I |
+| Supply at the first clock edge, 1 ms ramp | en tied to vdd | 1.10 | 1.14 | 1.26 | V | | I |
 | Calibration error | engine and model, 1.8 V, 27 C | 0.007 | 0.21 | 0.21 | % | 0.5 | G |
 | Calibration time | start to done | 7.29 | 7.29 | 7.29 | ms | 8 | G |
 | Model agreement | model frequency against transistors, codes 0, 52 and 127 | 0.041 | 0.057 | 0.112 | % | 1 | G |
-
-The power-up ramp was not run at ff_hot.
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the jitter bench combines the .noise of
@@ -235,8 +237,10 @@ value after 4.7 us (run A). VTH settles more slowly, to within 1 mV after
 16.7 us, because it is measured against the end of a 32 us run. At the moment
 en rises, vo1 dips to about -0.55 V for some 100 ns (visible in the middle
 plot), which forward biases the junctions on vo1; this is listed as not met
-below. A 1 ms supply ramp with en tied to vdd also starts the clock, at tt and
-ss_cold (run F).
+below. A supply ramp from 0 V with en tied to vdd also starts the clock at
+all three corners: on a 200 us ramp the first edge comes at 1.18 to 1.50 V
+(run F), on a 1 ms ramp at 1.10 to 1.26 V (run I), and the clock then runs
+at its frequency once the supply has settled.
 
 ![Start-up at tt. clk and en (top), VTH at vo1 (middle) and the supply current averaged over each clock period (bottom). The dashed line is the start-up figure. Run A, osc bench, tt, nominal, extracted core.](plots/startup.png)
 
@@ -313,7 +317,6 @@ The items below stand in signoff/pending.
 | Untrimmed error within 20% | out of reach at the kit's corners: -24.2 to +28.3% over run A's samples |
 | Untrimmed sigma, design rule of 1% | 1.03%, 1.33% and 0.97% at tt, ss_cold and ff_hot (make mismatch, seed 31, 30, 20 and 20 samples); the comparator's 5.6 mV offset sigma is the largest line |
 | Drift within 2% under mismatch | 1.66 to 2.30% over 10 parts at ss_cold and ff_hot, 3 of them over 2% (run C) |
-| Power-up ramp at ff_hot | not run in CI |
 | Crossings | the whole oscillator trimmed at 1.8 V and 27 C and then run at the crossings is not run yet; at ff, 125 C, 1.6 V with res and cap high the clock reads 0.981 MHz at code 0, so a trim there cannot reach 1 MHz |
 | Enable transient | when en rises, vo1 dips to about -0.55 V for some 100 ns, because the OTA's inner nodes float up while en is low and fall through the input pair's gate capacitance at enable; the clock still starts within the start-up limit (design notes, Enable transient on vo1) |
 | Cascode headroom at the cold crossing | MK1 sits at the edge of saturation near the trimmed code (about +8 to -8 mV) |
