@@ -744,3 +744,24 @@ of CPU with five processes at once and up to three more on the machine,
 and 416 s of wall and 679 s of CPU with two at once, with the same
 agreement figure (0.041%). Its simulations one at a time would take about
 16 minutes, which is why it keeps two.
+
+Two CI runs on clean clones with an empty HOME (commits 01a6ab6 and 110d792,
+8 cores) were green with the same figures: every run took 11.4 minutes or
+less, the power-up ramp 357 s at most, and a count of ngspice processes every
+5 s never went over 8. They took 56.7 and 61.5 minutes and 15,549 and 16,355
+CPU-seconds, longer in wall time than the 34 to 43 minutes of the runs that
+shared 8 cores among 14 to 18 processes, since spreadtrim now keeps three of
+its cores for the model bench; the CPU time did not fall with the cheaper
+ramp, as the same osc runs took 5,422 to 5,552 s against 4,214 to 5,734 s
+before. Cutting the cost is left to the next issue on CI (ci-time in
+signoff/pending).
+
+Running the ramp at ff_hot showed a fault that the row does not judge: the
+clock starts while vo1 is still near 0 V (first edge at 1.18 V on the 200 us
+ramp and 1.10 V on the 1 ms ramp, vo1 0.05 V), and while the core comes up
+it gives short periods and a runt (4.4 ns high at 1.27 V on the 200 us ramp;
+7.1 ns high and 17.2 ns low at 1.56 V on the 1 ms ramp). tt and ss_cold keep
+every high and low time at 40% or more from the first edge. It lies below
+the 1.6 V of the supply range; it is listed in signoff/pending
+(rampstart-runt) and not fixed here.
+

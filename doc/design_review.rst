@@ -242,12 +242,13 @@ covers the finding so far; those items are also in signoff/pending.
        supply calibrated from a guide; the power-up ramp in its own
        configuration so that it starts with the rest (design notes, Run
        lengths)
-     - per-bench times of the final CI run in the README: 34.1 minutes in
-       all on a clean clone of commit a45b0eb, over the 30 minutes, with the
-       model, calibration and engine benches and three planted faults added;
-       every bench at one corner under 10 minutes except the power-up ramp at
-       tt (19.8 minutes) and the drift bench at its longest corner (624 s);
-       not met, listed in signoff/pending (ci-time)
+     - per-bench times of the two CI runs of commits 01a6ab6 and 110d792 in
+       the README: every run at 11.4 minutes or less (the power-up ramp now
+       200 us, 357 s at most), but 56.7 and 61.5 minutes in all on 8 cores,
+       over the 30 minutes, because spreadtrim runs on five cores so that
+       no more processes than cores run; drift (635 s) and the model bench
+       (681 s) over the 10 minutes a bench; not met, listed in
+       signoff/pending (ci-time)
    * - T10
      - OTA offset rule and its cost in phase margin
      - Medium

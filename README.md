@@ -71,7 +71,8 @@ bench's judged runs do, because at the default tolerance the model read 0.3%
 fast at ss (design notes, Model). The model bench (row model_agreement) then
 runs the model and the whole oscillator from en at codes 0, 52 and 127,
 each transient in an ngspice process of its own beside the remaining block
-benches, and prints the worst difference. The calibration bench (rows
+benches, two processes at a time in CI (model_jobs), and prints the worst
+difference. The calibration bench (rows
 calibration_error and calibration_time, tools/calibrationbench.py with
 benches/calibration_tb.sv) makes the same block benches at 1.8 V and 27 C,
 ramping the end of the range only on the side of the code that the nominal
@@ -231,7 +232,10 @@ engine_bench then reports 19 failing cases.
 The figures below come from `.ci/run` on a clean clone of commit a45b0eb on
 2026-12-26, whose `signoff run signoff/spreadtrim.toml` ended SIGNOFF OPEN
 (only the spread row failed, and it is in signoff/pending) and whose power-up
-and four cell configurations ended SIGNOFF PASS. Whole-oscillator figures use
+and four cell configurations ended SIGNOFF PASS. The two CI runs of commits
+01a6ab6 and 110d792 (below) gave every figure of signoff/spreadtrim.toml the
+same, with the spread row now printed as unmet and recorded out of reach, and
+the power-up row at its 200 us ramp comes from them. Whole-oscillator figures use
 the extracted layouts of refcore, ota, comparator and timing, with routpair
 and the latch as schematic and their wire loads estimated. Model figures come
 from the real-number model with its parameters from block benches on the
@@ -244,7 +248,7 @@ low).
 |---|---|---|---|---|---|
 | function_typical, frequency at code 52 (MHz) | 0.95 to 1.05, tt | 0.996 | | | met |
 | function, frequency at code 52 (MHz) | 0.7 to 1.4 | 0.996 | 0.772 | 1.267 | met |
-| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.03 to 1.58 | 21.6 to 24.2 | 25.2 to 28.3 | unmet, pending (out of reach) |
+| spread, untrimmed error over 10 mismatch samples (%) | 20 | 0.03 to 1.58 | 21.6 to 24.2 | 25.2 to 28.3 | unmet, recorded out of reach (three attempts in doc/records/attempts), pending |
 | trim_resolution, best code's error at 1.8 V, 27 C (%) | 0.3 | 0.18 (code 51) | 0.04 (code 2) | 0.12 (code 120) | met |
 | calibration_error, engine and model at 1.8 V, 27 C (%) | 0.5 | 0.21 (code 50) | 0.007 (code 2) | 0.11 (code 120) | met (model) |
 | calibration_time, start to done (ms) | 8 | 7.29 | 7.29 | 7.29 | met (model) |
@@ -267,7 +271,7 @@ low).
 | trim_reach, codes inside 0 to 127 that each tt sample keeps, project row | 8 or more | 48.4 | | | met |
 | shutdown_current, supply current with en low over the spread samples (nA), project row | 5000 | 98.6 | 10.0 | 3007 | met |
 | clock_rise and clock_fall, 10 to 90% at the clock load (ns), project rows | 0.5 | 0.097, 0.069 | 0.142, 0.086 | 0.086, 0.065 | met |
-| power_up_ramp, frequency after a 1 ms ramp with en tied high (MHz), project row in powerup.toml | 0.7 to 1.4 | 1.007 | 0.778 | not in CI | met at tt and ss_cold |
+| power_up_ramp, frequency after a 200 us ramp with en tied high (MHz), project row in powerup.toml | 0.7 to 1.4 | 1.005 | 0.779 | 1.290 | met; 1.007, 0.778 and 1.292 after a 1 ms ramp (rampstart_1ms record) |
 
 The engine rows have no corner of their own: engine_bench and engine_reset
 are logic simulations, and the flow times its slow (ss, 100 C, 1.60 V) and
@@ -306,36 +310,45 @@ the drift does not hold in every part: 1.67 to 2.30% over 5 samples at
 ss_cold and 1.66 to 2.14% at ff_hot, 3 of the 10 over 2% (listed in
 signoff/pending); the supply change stays within 0.52%.
 
-Bench times from the same run, taken from the times at which signoff wrote each
-run's files (tools/benchtimes.py). The model bench runs its whole-oscillator
-transients and its block benches in up to five ngspice processes at once, so
-its time is the wall time of the bench. The whole CI run took 34.1 minutes
-on 8 cores, over the 30 minutes that the project aims at: the benches ended
-at 28.7 minutes, with the model bench last because it follows the 30 osc
-samples in signoff's order, and the three planted faults then took 5.5
-minutes (listed in signoff/pending as ci-time). A later run on commit c3eab2a,
-whose benches are the same, gave every figure above unchanged and took 43.5
-minutes, with the same osc runs a third slower. Every bench at one corner ran
-under the 10 minutes that design review T9 asks for, except the power-up ramp
-at tt (19.8 minutes), which runs from the start beside the rest, and the
-drift bench at its longest corner (624 s).
+Bench times from the two CI runs of commits 01a6ab6 and 110d792, each
+`.ci/run` on a clean clone with an empty HOME on a machine with 8 cores
+(nproc), from the times at which signoff wrote each run's files
+(tools/benchtimes.py, which .ci/run prints). The smaller configurations ran
+first, packed into the 8 cores, then spreadtrim with -j 5 and the model bench
+at two ngspice processes a run, so at no time did more than 8 simulator
+processes run (a count of ngspice processes every 5 s peaked at 8). Every run
+took 11.4 minutes or less, against the 15 that design review U16 asks for.
+The whole `.ci/run` took 56.7 and 61.5 minutes, and time(1) counted 15,549
+and 16,355 CPU-seconds (user and system), longer than the 34 to 43 minutes of
+the runs before, which ran 14 to 18 processes on 8 cores: spreadtrim keeps
+three cores for the model bench's side-by-side runs and so runs its benches
+on five (listed in signoff/pending as ci-time).
 
-| Configuration | Bench | Runs | Longest run (s) | Sum of runs (s) |
-|---|---|---|---|---|
-| spreadtrim | calibration | 3 | 274 | 676 |
-| spreadtrim | clock_edge | 3 | 77 | 219 |
-| spreadtrim | corestart | 3 | 29 | 83 |
-| spreadtrim | drift | 3 | 624 | 1650 |
-| spreadtrim | engine_bench | 1 | 202 | 202 |
-| spreadtrim | engine_flow | 1 | 270 | 270 |
-| spreadtrim | engine_reset | 1 | 50 | 50 |
-| spreadtrim | jitter | 3 | 366 | 632 |
-| spreadtrim | loop | 3 | 15 | 35 |
-| spreadtrim | model | 3 | 553 | 1595 |
-| spreadtrim | osc | 33 | 182 | 4214 |
-| spreadtrim | supply | 3 | 571 | 1545 |
-| spreadtrim | trim | 3 | 505 | 1345 |
-| powerup | rampstart | 2 | 1190 | 2066 |
+| Configuration | Bench | Runs | Longest run, 01a6ab6 (s) | Longest run, 110d792 (s) | Sum of runs, 110d792 (s) |
+|---|---|---|---|---|---|
+| powerup | rampstart | 3 | 234 | 357 | 755 |
+| comparator | comparator_block | 10 | 25 | 25 | 213 |
+| ota | ota_block | 3 | 4 | 4 | 8 |
+| refcore | refcore_vth | 3 | 4 | 8 | 17 |
+| timing | timing_match | 13 | 5 | 2 | 20 |
+| spreadtrim | calibration | 3 | 256 | 337 | 804 |
+| spreadtrim | clock_edge | 3 | 24 | 20 | 60 |
+| spreadtrim | corestart | 3 | 25 | 44 | 104 |
+| spreadtrim | drift | 3 | 635 | 627 | 1606 |
+| spreadtrim | engine_bench | 1 | 76 | 61 | 61 |
+| spreadtrim | engine_flow | 1 | 150 | 139 | 139 |
+| spreadtrim | engine_reset | 1 | 21 | 18 | 18 |
+| spreadtrim | jitter | 3 | 224 | 252 | 459 |
+| spreadtrim | loop | 3 | 9 | 11 | 21 |
+| spreadtrim | model | 3 | 617 | 681 | 2006 |
+| spreadtrim | osc | 33 | 225 | 214 | 5422 |
+| spreadtrim | supply | 3 | 557 | 479 | 1401 |
+| spreadtrim | trim | 3 | 343 | 472 | 1298 |
+| spreadtrim, routpair fault | calibration | 3 | 370 | 445 | 889 |
+| spreadtrim, Miller fault | loop | 3 | 18 | 17 | 40 |
+| spreadtrim, engine fault | engine_bench | 1 | 57 | 49 | 49 |
+| whole `.ci/run`, wall (min) | | | 56.7 | 61.5 | |
+| whole `.ci/run`, CPU (s) | | | 15,549 | 16,355 | |
 
 ## Tools and commands
 

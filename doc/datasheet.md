@@ -108,7 +108,7 @@ extracted cells.
 | C | `make mismatch` (drift_mismatch and supply_mismatch records) | 5 samples, seed 31, at ss_cold and ff_hot |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
-| F | `signoff run signoff/powerup.toml` in the two CI runs of commit 01a6ab6 (rampstart bench, 200 us supply ramp), the same figures in both | nominal, tt, ss_cold and ff_hot |
+| F | `signoff run signoff/powerup.toml` in the CI runs of commits 01a6ab6 and 110d792 (rampstart bench, 200 us supply ramp), the same figures in both | nominal, tt, ss_cold and ff_hot |
 | I | `make rampstart-1ms` (rampstart_1ms record): the rampstart bench with a 1 ms supply ramp | nominal, tt, ss_cold and ff_hot |
 | G | the model and calibration benches of run A: the real-number model with its parameters from block benches on the same netlists, and the engine around it in Icarus | nominal |
 | H | `make drift-sweep` (drift_sweep bench, drift_sweep records): the osc deck at the code that run A's drift bench held, one run at each of -40, -20, 0, 27, 50, 75, 100 and 125 C at the corner's supply | nominal |
@@ -240,7 +240,8 @@ plot), which forward biases the junctions on vo1; this is listed as not met
 below. A supply ramp from 0 V with en tied to vdd also starts the clock at
 all three corners: on a 200 us ramp the first edge comes at 1.18 to 1.50 V
 (run F), on a 1 ms ramp at 1.10 to 1.26 V (run I), and the clock then runs
-at its frequency once the supply has settled.
+at its frequency once the supply has settled. At ff_hot it gives short periods
+and a runt while the supply is still below 1.6 V (listed below).
 
 ![Start-up at tt. clk and en (top), VTH at vo1 (middle) and the supply current averaged over each clock period (bottom). The dashed line is the start-up figure. Run A, osc bench, tt, nominal, extracted core.](plots/startup.png)
 
@@ -319,4 +320,5 @@ The items below stand in signoff/pending.
 | Drift within 2% under mismatch | 1.66 to 2.30% over 10 parts at ss_cold and ff_hot, 3 of them over 2% (run C) |
 | Crossings | the whole oscillator trimmed at 1.8 V and 27 C and then run at the crossings is not run yet; at ff, 125 C, 1.6 V with res and cap high the clock reads 0.981 MHz at code 0, so a trim there cannot reach 1 MHz |
 | Enable transient | when en rises, vo1 dips to about -0.55 V for some 100 ns, because the OTA's inner nodes float up while en is low and fall through the input pair's gate capacitance at enable; the clock still starts within the start-up limit (design notes, Enable transient on vo1) |
+| Clock while the supply ramps, ff_hot | below 1.6 V the clock starts with vo1 near 0 V and gives short periods and a runt (4.4 ns high at 1.27 V on a 200 us ramp, 7.1 ns high at 1.56 V on a 1 ms ramp; runs F and I, read from their waveforms); tt and ss_cold keep 40% or more |
 | Cascode headroom at the cold crossing | MK1 sits at the edge of saturation near the trimmed code (about +8 to -8 mV) |
