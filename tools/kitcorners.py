@@ -73,6 +73,7 @@ def unit_capacitance(values, side_um):
 def report(table, side_um):
     """Each corner's values, their change from tt, and the change of rs times the unit capacitance."""
     base = table["tt"]
+    base_unit = unit_capacitance(base, side_um)
     lines = [f"corner   res_high_po_rs_ohm_sq  change_pct  poly_head_factor  cap_mim_ca_ff_um2  change_pct  "
              f"unit_{side_um:g}um_ff  change_pct  rs_c_change_pct"]
     products = {}
@@ -83,8 +84,8 @@ def report(table, side_um):
         lines.append(
             f"{corner:8s} {values['rs']:22.4g} {100 * (values['rs'] / base['rs'] - 1):+11.2f} "
             f"{values['head']:17.4g} {1e15 * values['ca']:18.4g} {100 * (values['ca'] / base['ca'] - 1):+11.2f} "
-            f"{1e15 * unit:14.5g} {100 * (unit / unit_capacitance(base, side_um) - 1):+11.2f} "
-            f"{100 * (products[corner] / (base['rs'] * unit_capacitance(base, side_um)) - 1):+15.2f}")
+            f"{1e15 * unit:14.5g} {100 * (unit / base_unit - 1):+11.2f} "
+            f"{100 * (products[corner] / (base['rs'] * base_unit) - 1):+15.2f}")
     ratio = products["ss_cold"] / products["ff_hot"]
     lines.append(f"rs_c_ratio_ss_cold_to_ff_hot = {ratio:.4g}")
     # a centring that scales every corner alike is best when the two ends lie equally far

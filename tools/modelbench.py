@@ -48,29 +48,22 @@ TABLE_LINE = re.compile(r"^(ibr|ich|vth)_code(\d+)\s*=\s*(\S+)\s*$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-class Slots:
-    """At most `jobs` ngspice processes of one run of a bench at once, however many of its
-    threads want one, so that .ci/run can count them against the machine's cores."""
-
-    def __init__(self, jobs):
-        if jobs < 1:
-            raise MeasureError(f"a bench needs at least one ngspice process, not {jobs}")
-        self.jobs = jobs
-        self.free = threading.BoundedSemaphore(jobs)
-
-
-# one process at a time unless main() is given --jobs
-SLOTS = Slots(1)
+# ngspice processes that one run of a bench may hold at once, however many of its threads
+# want one, so that .ci/run can count them against the machine's cores; one unless main()
+# is given --jobs
+SLOTS = threading.BoundedSemaphore(1)
 
 
 def set_jobs(jobs):
     global SLOTS
-    SLOTS = Slots(jobs)
+    if jobs < 1:
+        raise MeasureError(f"a bench needs at least one ngspice process, not {jobs}")
+    SLOTS = threading.BoundedSemaphore(jobs)
 
 
 def simulate(name, lines, directory):
     """oscbench.simulate, once this run holds one of its slots."""
-    with SLOTS.free:
+    with SLOTS:
         return oscbench.simulate(name, lines, directory)
 
 

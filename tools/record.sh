@@ -35,6 +35,7 @@ draw=(--samples "$samples")
 mkdir -p "$(dirname "doc/records/$name")"
 out=doc/records/$name.txt
 logs=$(mktemp -d)
+trap 'rm -rf "$logs"' EXIT
 
 # one signoff sim a corner, into its own folder; its exit status is kept beside its log
 simulate() {
@@ -82,6 +83,5 @@ done
     grep -E "^($bench|row) " "$logs/$corner.log" | sed 's/^/# /'
   done
 } > "$out.tmp"
-rm -rf "$logs"
 mv "$out.tmp" "$out"
 echo "wrote $out"
