@@ -753,7 +753,10 @@ CPU-seconds, longer in wall time than the 34 to 43 minutes of the runs that
 shared 8 cores among 14 to 18 processes, since spreadtrim now keeps three of
 its cores for the model bench; the CPU time did not fall with the cheaper
 ramp, as the same osc runs took 5,422 to 5,552 s against 4,214 to 5,734 s
-before. Cutting the cost is left to the next issue on CI (ci-time in
+before. A third run (commit 63a23c5, the same figures) took 65.4 minutes
+and 17,361 CPU-seconds, with the model bench at ff_hot at 828 s, close to the
+15 minutes a run; the machine's speed still moves the times by a fifth
+between runs. Cutting the cost is left to the next issue on CI (ci-time in
 signoff/pending).
 
 Running the ramp at ff_hot showed a fault that the row does not judge: the

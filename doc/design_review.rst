@@ -242,12 +242,12 @@ covers the finding so far; those items are also in signoff/pending.
        supply calibrated from a guide; the power-up ramp in its own
        configuration so that it starts with the rest (design notes, Run
        lengths)
-     - per-bench times of the two CI runs of commits 01a6ab6 and 110d792 in
-       the README: every run at 11.4 minutes or less (the power-up ramp now
-       200 us, 357 s at most), but 56.7 and 61.5 minutes in all on 8 cores,
+     - per-bench times of the CI runs of commits 01a6ab6, 110d792 and
+       63a23c5 in the README: every run at 13.8 minutes or less (the power-up
+       ramp now 200 us, 357 s at most), but 56.7 to 65.4 minutes in all on 8 cores,
        over the 30 minutes, because spreadtrim runs on five cores so that
        no more processes than cores run; drift (635 s) and the model bench
-       (681 s) over the 10 minutes a bench; not met, listed in
+       (828 s) over the 10 minutes a bench; not met, listed in
        signoff/pending (ci-time)
    * - T10
      - OTA offset rule and its cost in phase margin

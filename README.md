@@ -310,45 +310,49 @@ the drift does not hold in every part: 1.67 to 2.30% over 5 samples at
 ss_cold and 1.66 to 2.14% at ff_hot, 3 of the 10 over 2% (listed in
 signoff/pending); the supply change stays within 0.52%.
 
-Bench times from the two CI runs of commits 01a6ab6 and 110d792, each
+Bench times from the CI runs of commits 01a6ab6, 110d792 and 63a23c5 (the
+last a refactor of the model bench's slot limit, kitcorners and record.sh,
+with every figure the same), each
 `.ci/run` on a clean clone with an empty HOME on a machine with 8 cores
 (nproc), from the times at which signoff wrote each run's files
 (tools/benchtimes.py, which .ci/run prints). The smaller configurations ran
 first, packed into the 8 cores, then spreadtrim with -j 5 and the model bench
 at two ngspice processes a run, so at no time did more than 8 simulator
 processes run (a count of ngspice processes every 5 s peaked at 8). Every run
-took 11.4 minutes or less, against the 15 that design review U16 asks for.
-The whole `.ci/run` took 56.7 and 61.5 minutes, and time(1) counted 15,549
-and 16,355 CPU-seconds (user and system), longer than the 34 to 43 minutes of
+took 13.8 minutes or less, against the 15 that design review U16 asks for;
+the longest is the model bench at ff_hot (617, 681 and 828 s), so its margin
+is thin. The whole `.ci/run` took 56.7, 61.5 and 65.4 minutes, and time(1)
+counted 15,549, 16,355 and 17,361 CPU-seconds (user and system), against the
+8,000 of the plan's budget and longer than the 34 to 43 minutes of
 the runs before, which ran 14 to 18 processes on 8 cores: spreadtrim keeps
 three cores for the model bench's side-by-side runs and so runs its benches
 on five (listed in signoff/pending as ci-time).
 
-| Configuration | Bench | Runs | Longest run, 01a6ab6 (s) | Longest run, 110d792 (s) | Sum of runs, 110d792 (s) |
-|---|---|---|---|---|---|
-| powerup | rampstart | 3 | 234 | 357 | 755 |
-| comparator | comparator_block | 10 | 25 | 25 | 213 |
-| ota | ota_block | 3 | 4 | 4 | 8 |
-| refcore | refcore_vth | 3 | 4 | 8 | 17 |
-| timing | timing_match | 13 | 5 | 2 | 20 |
-| spreadtrim | calibration | 3 | 256 | 337 | 804 |
-| spreadtrim | clock_edge | 3 | 24 | 20 | 60 |
-| spreadtrim | corestart | 3 | 25 | 44 | 104 |
-| spreadtrim | drift | 3 | 635 | 627 | 1606 |
-| spreadtrim | engine_bench | 1 | 76 | 61 | 61 |
-| spreadtrim | engine_flow | 1 | 150 | 139 | 139 |
-| spreadtrim | engine_reset | 1 | 21 | 18 | 18 |
-| spreadtrim | jitter | 3 | 224 | 252 | 459 |
-| spreadtrim | loop | 3 | 9 | 11 | 21 |
-| spreadtrim | model | 3 | 617 | 681 | 2006 |
-| spreadtrim | osc | 33 | 225 | 214 | 5422 |
-| spreadtrim | supply | 3 | 557 | 479 | 1401 |
-| spreadtrim | trim | 3 | 343 | 472 | 1298 |
-| spreadtrim, routpair fault | calibration | 3 | 370 | 445 | 889 |
-| spreadtrim, Miller fault | loop | 3 | 18 | 17 | 40 |
-| spreadtrim, engine fault | engine_bench | 1 | 57 | 49 | 49 |
-| whole `.ci/run`, wall (min) | | | 56.7 | 61.5 | |
-| whole `.ci/run`, CPU (s) | | | 15,549 | 16,355 | |
+| Configuration | Bench | Runs | Longest run, 01a6ab6 (s) | Longest run, 110d792 (s) | Longest run, 63a23c5 (s) | Sum of runs, 110d792 (s) |
+|---|---|---|---|---|---|---|
+| powerup | rampstart | 3 | 234 | 357 | 349 | 755 |
+| comparator | comparator_block | 10 | 25 | 25 | 34 | 213 |
+| ota | ota_block | 3 | 4 | 4 | 6 | 8 |
+| refcore | refcore_vth | 3 | 4 | 8 | 10 | 17 |
+| timing | timing_match | 13 | 5 | 2 | 7 | 20 |
+| spreadtrim | calibration | 3 | 256 | 337 | 282 | 804 |
+| spreadtrim | clock_edge | 3 | 24 | 20 | 26 | 60 |
+| spreadtrim | corestart | 3 | 25 | 44 | 44 | 104 |
+| spreadtrim | drift | 3 | 635 | 627 | 525 | 1606 |
+| spreadtrim | engine_bench | 1 | 76 | 61 | 93 | 61 |
+| spreadtrim | engine_flow | 1 | 150 | 139 | 155 | 139 |
+| spreadtrim | engine_reset | 1 | 21 | 18 | 25 | 18 |
+| spreadtrim | jitter | 3 | 224 | 252 | 285 | 459 |
+| spreadtrim | loop | 3 | 9 | 11 | 9 | 21 |
+| spreadtrim | model | 3 | 617 | 681 | 828 | 2006 |
+| spreadtrim | osc | 33 | 225 | 214 | 204 | 5422 |
+| spreadtrim | supply | 3 | 557 | 479 | 502 | 1401 |
+| spreadtrim | trim | 3 | 343 | 472 | 421 | 1298 |
+| spreadtrim, routpair fault | calibration | 3 | 370 | 445 | 411 | 889 |
+| spreadtrim, Miller fault | loop | 3 | 18 | 17 | 26 | 40 |
+| spreadtrim, engine fault | engine_bench | 1 | 57 | 49 | 57 | 49 |
+| whole `.ci/run`, wall (min) | | | 56.7 | 61.5 | 65.4 | |
+| whole `.ci/run`, CPU (s) | | | 15,549 | 16,355 | 17,361 | |
 
 ## Tools and commands
 
