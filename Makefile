@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow model-check routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep rampstart-1ms
+.PHONY: layout plots datasheet-plots sim test netlists check-netlists lock engine-bench engine-reset engine-flow model-check routpair-dc refcore-dc disable clock-edge ota-block comparator-block comparator-offset convergence latch-block mismatch trim-reach crossings sensitivity drift-sweep rampstart-1ms codes drift-sensitivity
 
 # drawn cells into build/gds, from the klayout.db script
 layout:
@@ -99,12 +99,13 @@ convergence:
 latch-block:
 	tools/record.sh latch_block tt ss_cold ff_hot
 
-# mismatch draws other than CI's, whole oscillator from enable, then drift and supply at the calibrated code
+# mismatch draws other than CI's, whole oscillator from enable, then drift and supply at the
+# calibrated code, 10 samples at each corner, the corners side by side with two ngspice runs each
 mismatch: layout
 	tools/record.sh -n osc_mismatch_tt -s 30 -r 31 osc tt
 	tools/record.sh -n osc_mismatch_corners -s 20 -r 31 osc ss_cold ff_hot
-	tools/record.sh -n drift_mismatch -s 5 -r 31 drift ss_cold ff_hot
-	tools/record.sh -n supply_mismatch -s 5 -r 31 supply ss_cold ff_hot
+	RECORD_JOBS=2 tools/record.sh -p -n drift_mismatch -s 10 -r 31 drift tt ss_cold ff_hot
+	RECORD_JOBS=2 tools/record.sh -p -n supply_mismatch -s 10 -r 31 supply tt ss_cold ff_hot
 
 # frequency from -40 to 125 C in 15 to 30 C steps at the code that the drift bench of the CI
 # run of e2b0567 held at each corner, one ngspice at a time (about 20 minutes a corner)
@@ -118,6 +119,16 @@ drift-sweep: layout
 # side (10 to 17 minutes each, one thread each); CI judges the 200 us ramp
 rampstart-1ms: layout
 	RECORD_JOBS=1 tools/record.sh -p -c signoff/powerup.toml -n rampstart_1ms -a ramp=1e-3 rampstart tt ss_cold ff_hot
+
+# the code that drift and supply hold (guided_code, the trim search's first judged code, which
+# both take from the same guide runs) beside the search's best code, over the recorded draw and
+# CI's, the three corners side by side with two ngspice runs each (the recorded draw took 127
+# minutes with one run a corner beside other records). The trim row sets 1.8 V and 27 C for its
+# nominal run only, so every sample is given them.
+CODES_AT := -a vdd=1.8 -a temp=27
+codes: layout
+	RECORD_JOBS=2 tools/record.sh -p -n codes_recorded -s 10 -r 31 $(CODES_AT) trim tt ss_cold ff_hot
+	RECORD_JOBS=2 tools/record.sh -p -n codes_ci -s 10 $(CODES_AT) trim tt ss_cold ff_hot
 
 # codes that the parts need at 1.8 V and 27 C at the stacked process corners
 trim-reach: layout
@@ -138,6 +149,25 @@ crossings: layout
 	  tools/record.sh -c benches/crossings.toml -n crossings_trim_$$corner trim $$corner & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
-# contribution of each matched group to the frequency spread
-sensitivity: layout
-	tools/record.sh sensitivity tt ss_cold ff_hot
+# contribution of each matched group to the frequency spread; the deck alters devices by their
+# schematic names, which extraction renames, so it runs on the schematic
+sensitivity:
+	tools/record.sh -S sensitivity tt ss_cold ff_hot
+
+# contribution of each matched group to the drift: the sensitivity and comparator_sens benches
+# at -40, 27 and 125 C at each corner (schematic, three ngspice runs at a time, 10 to 20 minutes
+# a corner on a shared machine), weighed by tools/driftsens.py and compared with the recorded
+# drift draw
+DRIFT_DRAW ?= doc/records/drift_mismatch.txt
+DRIFT_RUNS := build/record/drift_contributors
+drift-sensitivity:
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) sensitivity --corner $$corner --schematic --at temp=-40,27,125 -j 3 \
+	    --out $(DRIFT_RUNS)/sensitivity/$$corner > /dev/null || exit 1; \
+	  signoff sim $(CONFIG) comparator_sens --corner $$corner --schematic --at temp=-40,27,125 -j 3 \
+	    --out $(DRIFT_RUNS)/comparator_sens/$$corner > /dev/null || exit 1; \
+	done
+	python3 tools/driftsens.py --draw $(DRIFT_DRAW) \
+	  $(foreach corner,tt ss_cold ff_hot,$(corner) $(DRIFT_RUNS)/sensitivity/$(corner) $(DRIFT_RUNS)/comparator_sens/$(corner)) \
+	  > doc/records/drift_contributors.txt.tmp
+	mv doc/records/drift_contributors.txt.tmp doc/records/drift_contributors.txt

@@ -15,7 +15,9 @@ rich ich ich_load 10k
 * operating point into its transient fallback, which at ss_cold ends with the
 * core not started. every point must read state_min 1 and worst_error_mv near
 * loop_error_mv. a point that lands there is solved again at looser
-* tolerances
+* tolerances, and one that still does, with 100 fixed gmin steps in place of
+* the dynamic stepping (ff_hot at -40 c, where the ready latch came up low at
+* the ota's xm3 point and the r1a string's)
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * threshold mismatch coefficients of the kit (sw_mm_vth0, mV um), and of
@@ -56,12 +58,21 @@ foreach unit xm1 xm1c xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xm2ca xm2cb xm2cc 
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
   end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
   setplot $base
   let sens[index] = 100 * (ratio / ratio0 - 1)
+  let value = sens[index]
+  let spread = sigma[index]
+  echo "unit $unit sens $&value sigma $&spread"
   if abs(error_mv) > worst_error_mv
     let worst_error_mv = abs(error_mv)
   end
@@ -86,12 +97,21 @@ foreach unit xmldo1 xmldo2 xmldo3 xmldo4 xmldo5 xmldo6 xmldo7 xmldo8 xmch1 xmch2
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
   end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
   setplot $base
   let sens[index] = 100 * (ratio / ratio0 - 1)
+  let value = sens[index]
+  let spread = sigma[index]
+  echo "unit $unit sens $&value sigma $&spread"
   if abs(error_mv) > worst_error_mv
     let worst_error_mv = abs(error_mv)
   end
@@ -116,12 +136,21 @@ foreach unit xmpd1 xmpc1 xmpc2 xmpc3 xmpd2
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
   end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
   setplot $base
   let sens[index] = 100 * (ratio / ratio0 - 1)
+  let value = sens[index]
+  let spread = sigma[index]
+  echo "unit $unit sens $&value sigma $&spread"
   if abs(error_mv) > worst_error_mv
     let worst_error_mv = abs(error_mv)
   end
@@ -146,12 +175,21 @@ foreach unit xmk1 xmk2
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
   end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
+  end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.error_mv = 1e3 * (v(vo1) - v(vo2))
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
   destroy $curplot
   setplot $base
   let sens[index] = 100 * (ratio / ratio0 - 1)
+  let value = sens[index]
+  let spread = sigma[index]
+  echo "unit $unit sens $&value sigma $&spread"
   if abs(error_mv) > worst_error_mv
     let worst_error_mv = abs(error_mv)
   end
@@ -171,6 +209,12 @@ if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
   op
   option reltol=1e-5 abstol=1e-14 vntol=1e-8
 end
+if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+  destroy $curplot
+  option gminsteps=100
+  op
+  option gminsteps=1
+end
 let {$base}.ratio = v(vo1) / i(vich)
 let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
 destroy $curplot
@@ -180,6 +224,51 @@ if state < state_min
 end
 let ota_sens = 100 * (ratio / ratio0 - 1)
 alter voffset dc = 0
+
+* ota input pair and loads, each device alone, for the offset's share at each temperature
+foreach unit xm1a xm1b xm2a xm2b xm3 xm4
+  if index < 42
+    let old = @m.xota.{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    let w = 1e6 * @m.xota.{$unit}.msky130_fd_pr__pfet_01v8_lvt[w]
+    let l = 1e6 * @m.xota.{$unit}.msky130_fd_pr__pfet_01v8_lvt[l]
+    let spread = coefficient_pfet_lvt / sqrt(w * l)
+    alter @m.xota.{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = old + 1m
+  else
+    let old = @m.xota.{$unit}.msky130_fd_pr__nfet_01v8_lvt[delvto]
+    let w = 1e6 * @m.xota.{$unit}.msky130_fd_pr__nfet_01v8_lvt[w]
+    let l = 1e6 * @m.xota.{$unit}.msky130_fd_pr__nfet_01v8_lvt[l]
+    let spread = coefficient_nfet_lvt / sqrt(w * l)
+    alter @m.xota.{$unit}.msky130_fd_pr__nfet_01v8_lvt[delvto] = old + 1m
+  end
+  op
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    op
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
+  end
+  let {$base}.ratio = v(vo1) / i(vich)
+  let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
+  destroy $curplot
+  setplot $base
+  if state < state_min
+    let state_min = state
+  end
+  let value = 100 * (ratio / ratio0 - 1)
+  echo "ota $unit sens $&value sigma $&spread"
+  if index < 42
+    alter @m.xota.{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = old
+  else
+    alter @m.xota.{$unit}.msky130_fd_pr__nfet_01v8_lvt[delvto] = old
+  end
+  let index = index + 1
+end
 
 * rout1 and rout2, every unit 1% up, in % of VTH/ICH per %
 foreach side 1 2
@@ -197,6 +286,12 @@ foreach side 1 2
     option reltol=1e-4 abstol=1e-13 vntol=1e-7
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
   end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))
@@ -237,6 +332,12 @@ foreach string r1a r1b r0
     option reltol=1e-4 abstol=1e-13 vntol=1e-7
     op
     option reltol=1e-5 abstol=1e-14 vntol=1e-8
+  end
+  if v(xcore.doneq) * v(xcore.rdq) < 0.5 * v(vdd) * v(vdd)
+    destroy $curplot
+    option gminsteps=100
+    op
+    option gminsteps=1
   end
   let {$base}.ratio = v(vo1) / i(vich)
   let {$base}.state = v(xcore.doneq) * v(xcore.rdq) / (v(vdd) * v(vdd))

@@ -454,6 +454,20 @@ pulses: all settled within 12.8 us of enable and none had a high or low time
 under 48.0% of the period. With the nominal bow at 1.9% no mismatch budget is
 left for drift; listed in signoff/pending.
 
+make mismatch now runs 10 samples of seed 31 at tt, ss_cold and ff_hot, each
+part at the code that the trim search judges first (Codes held by drift and
+supply, below), and the
+5-sample record above was replaced. The nominal parts read 1.86, 1.90 and
+1.88% (codes 51, 2 and 120), and the parts 1.49 to 2.18%, 1.56 to 2.26% and
+1.40 to 2.02%: five of the thirty are over 2% (samples 1 and 8 at tt and at
+ss_cold, 2.18, 2.14, 2.26 and 2.19%; sample 2 at ff_hot, 2.02%). The drift
+sigma is 0.22, 0.24 and 0.18%, so nominal plus three sigma is 2.51, 2.60 and
+2.43%. The supply change over the same parts is 0.37 to 0.47%, 0.43 to 0.58%
+and 0.12 to 0.29%. All 312 transients of the two records (guides, drift and
+supply points) were measured for their start and pulses with
+tools/oscmeasure.py's clock figures: every one settled within 12.8 us of
+enable, none had a high or low time under 47.8% of the period.
+
 Sample rows at one corner
 -------------------------
 
@@ -768,3 +782,155 @@ every high and low time at 40% or more from the first edge. It lies below
 the 1.6 V of the supply range; it is listed in signoff/pending
 (rampstart-runt) and not fixed here.
 
+
+Drift contributors
+------------------
+
+The sensitivity bench now prints each device's change of VTH/ICH for 1 mV of
+threshold (and the OTA's pair and loads one by one), and make
+drift-sensitivity runs it with comparator_sens at -40, 27 and 125 C at the
+three corners (schematic). tools/driftsens.py takes each device's tilt of the
+drift figures as the change of that sensitivity from 27 C to -40 C or 125 C
+times the device's sigma, since the calibration at 27 C takes out the part
+that is the same at every temperature; the comparator's trip shift counts
+over twice VTH, for both comparators (drift_contributors record).
+
+The KL copy is the largest line at every corner: 0.149, 0.161 and 0.142% of
+sigma on the cold change and 0.133, 0.141 and 0.122% on the hot one (tt,
+ss_cold, ff_hot). Its units (pfet_01v8 w=2 l=8, 1.46 mV sigma) run at a
+gm/Id that falls with temperature: one MCH unit moves VTH/ICH by -0.177,
+-0.140 and -0.108% per mV at -40, 27 and 125 C (tt), so a ratio error that
+the calibration takes out at 27 C comes back by a quarter at either end. The
+OTA's offset follows at 0.08 to 0.09%, its pair's sensitivity falling from
+0.19 to 0.07% per mV across the range (faster than the 1/T of a fixed offset
+in n VT ln(8)), then the KP copy at 0.04 to 0.05%, M1 against M2 at 0.02 to
+0.03% and the comparator's input pair at 0.02 to 0.03%. The comparator's
+5.6 mV of offset counts little because VTH moves by only -4 to +6% over the
+range. The passives count 0.01% or less. The root sum is 0.18 to 0.19% on
+the cold change and 0.16 to 0.18% on the hot one.
+
+The recorded draw (make mismatch, seed 31, 10 samples a corner, each part at
+its calibrated code, extracted core) reads a sigma of 0.267, 0.235 and
+0.199% on the cold change and 0.200, 0.220 and 0.207% on the hot one, so the
+table gives 0.68 to 0.89 of it, low in all six figures, while 10 samples
+leave the draw's sigma uncertain by about a quarter. The table is built from
+DC operating points, so it cannot see what mismatch does to the comparator's
+delay. The second drift attempt below showed that delay to carry a large
+temperature term, and the comparators' bias comes from one small diode,
+MPD2 (pfet_01v8_lvt w=2 l=2, 5.45 mV sigma), through vbp. A scratch run with
+MPD2's gate moved by 5.445 mV (one sigma; a source in series, drift, tt,
+schematic, code 68 as without it) moved the cold change from -1.33 to -1.24%
+and the hot one from -1.76 to -1.98%: 0.09 and 0.22%, where the DC table
+puts MPD2 at 0.001%. At ff_hot the same shift moved them from -1.18 to
+-0.92% and from -2.05 to -1.94% (drift, ff_hot, schematic, where both runs
+sit at code 127, the end of the range, because the schematic runs fast
+there). With that line the root sum becomes 0.20% cold and 0.28% hot at tt
+(draw 0.27 and 0.20%) and 0.32 and 0.20% at ff_hot (draw 0.20 and 0.21%):
+the same size as the draw, within its uncertainty and the drift figure's
+scatter of about 0.05% (Drift figure precision), but not line by line, and
+one shift of one sigma in one direction is a coarse measure. Each comparator's own tail (16
+units, a quarter of MPD2's sigma, acting on its half of the period) should
+act in the same way at about an eighth of MPD2's share, an estimate from the
+areas that was not run. The drift_contributors record keeps the DC table as
+the script makes it.
+
+The first run at ff_hot stopped in tools/driftsens.py: at -40 C the ready
+latch came up low at two points (the OTA's xm3 and the r1a string), which the
+bench's retry at looser tolerances did not mend, and the point read -0.167%
+per mV where the other side of the mirror read +0.178%. The bench now solves
+such a point once more with 100 fixed gmin steps in place of the dynamic
+stepping, which lands it started (+0.180% per mV), and the script still
+refuses a run whose state_min is below 0.5.
+
+Drift attempts
+--------------
+
+With the nominal part at 1.86 to 1.93% and a sigma near 0.18%, nominal plus
+three sigma is about 2.4% at each corner; under 2% needs both a smaller
+spread and a smaller bow. Three attempts were run on scratch copies of the
+cells (schematic); none is in the cells.
+
+1. KL copy at twice the gate area, with the OTA's Miller capacitor doubled.
+   MLDO, MCH and the OTA's MLDO replica xm14 at w=2 l=16 (a lower gm/Id as
+   well as a smaller sigma, at the same width) and xcc at w=62 l=62 (7.7 pF).
+   The KL line halves (0.075, 0.079 and 0.069% cold at tt, ss_cold and
+   ff_hot) and the root sum falls to 0.13, 0.13 and 0.13% (sensitivity and
+   comparator_sens at the three temperatures, scratch runs). The loop reads
+   83.5, 92.3 and 75.8 degrees against 66.1, 78.0 and 55.7 (loop), at 405,
+   337 and 467 kHz against 719, 580 and 852 kHz; without the larger Miller
+   capacitor ff_hot reads 45.4 degrees. MLDO keeps 0.283 V of margin at
+   ss_cold against 0.329 V (refcore_headroom), and the DC bow of ICH/VTH
+   moves by 0.03% or less at each corner. With the nominal bow unchanged,
+   nominal plus three sigma would still be about 2.25 to 2.32%, so it alone
+   does not close the row; it was not put into the cells, because the
+   redraw of refcore and the OTA and the recorded runs would have to be
+   made again once the bow is lowered too.
+2. Faster comparators. The comparator's delay is 27 to 43 ns of each 500 ns
+   half period (model_check record), and the extracted drift sweep at tt
+   (code 51) set against the DC ratio ICH/VTH (schematic) leaves about
+   3.6 ns more of it at both -40 and 125 C than at 27 C. Twice the tail (32
+   units) and twice the hysteresis source (the hysteresis is the steered
+   current over the pair's gm; it was not measured) gave -0.32% cold and
+   -2.76% hot against -1.33% and -1.76% for the same cells with the
+   comparator as drawn (drift, tt, schematic, code 68 for both). The delay
+   is a large first-order term, which the KP fit takes out, but the sum of
+   the two ends, a measure of the bow that no KP fit changes, stays at
+   -3.08 against -3.09%. The comparator's speed is not where the bow's
+   curvature lies, and the part of the bow that the DC ratio does not show
+   (about 0.6% at each end) is not separated out yet.
+3. More CTAT in IBR. The bow of ICH/VTH at DC (the core, the OTA and ROUT,
+   ich held at 0.6 V, -40 to 125 C in eight steps, tt, code 51) comes from
+   ROUT's tc2 and the ratio IPTAT/IBR, which bends down when IBR rises with
+   temperature. R1 at 0.9, 0.7 and 0.5 of its length gives a bow, after the
+   best straight-line KP, of 1.02, 0.89 and 0.19% against 1.07%, but VTH
+   rises from 0.51 to 0.55, 0.65 and 0.85 V, and at 0.5 the -20 C point
+   lies 2.7% off the curve. MLDO keeps only 86 to 132 mV at the cold
+   crossing (crossings_refcore_headroom), so 0.14 V more of VTH is not there
+   without a smaller ROUT, a larger capacitor and a new trim string. R0 at
+   0.8 and 1.25 of its length gives 1.13 and 1.00%, and KP 10% larger 1.06%:
+   KP tilts the bow but does not bend it.
+
+What remains is a redesign that joins the first attempt with a better
+matched source for the comparators' bias than MPD2 at 4 um2 (previous
+entry), a larger PTAT voltage (a ratio above 8 lowers the OTA's line and M1
+against M2 together) and a curvature term for ROUT's tc2, which the design
+does not have yet. The row stays listed in signoff/pending with its best
+figure (drift-mismatch).
+
+Codes held by drift and supply
+------------------------------
+
+The drift and supply benches took their code from one guide at the nominal
+code, read as it came and scaled by ROUT alone. The trim search divides a
+guide by 1.003 (guides read fast against its judged runs) and, three or more
+codes from the nominal one, draws a secant through a second guide, because
+the comparator's delay is a part of the period that does not scale with
+ROUT. So the benches held codes 5 and 118 at ss_cold and ff_hot where the
+search finds 2 and 120 (design review U5). Running the search in both
+benches would cost its judged runs twice more at every corner (U19).
+
+The guide phase is now one function that the search and both benches call,
+and its code is the search's first judged code (tests/test_oscbench.py); the
+benches print it and the guide runs they took, and the trim bench prints it
+as guided_code beside best_code. The code bench (no row) runs the guide
+phase alone: codes 51, 2 and 120 at tt, ss_cold and ff_hot, with 1, 2 and 2
+guides. The nominal drift at the new codes is 1.90% at ss_cold and 1.88% at
+ff_hot against 1.91 and 1.93% (drift_mismatch record, nominal parts).
+
+make codes ran the trim bench at 1.8 V and 27 C over the draw of make
+mismatch (seed 31, 10 samples at each corner; codes_recorded record). The
+code that drift and supply hold (guided_code) is the search's best code in
+28 of the 33 parts; in five the search ended one code further on: tt samples
+2 and 9 (52 and 53 held, 53 and 54 searched), ff_hot samples 1, 8 and 10
+(119, 115 and 122 held, 120, 116 and 123 searched). The drift record held
+the guided code in every part. Over CI's draw (10 samples at each corner,
+codes_ci record) the two agree in 28 of 33 parts as well; in five the search
+ended one code further on: tt samples 5 and 8 (53 and 52 held), ss_cold
+sample 7 (2 held) and ff_hot samples 6 and 7 (122 and 121 held). In all ten
+the search's code is one code above the held one, which hints that the
+guide's 0.3% correction is a little large for those parts; it was left at
+the search's value, so that both keep one rule. Every part of CI's draw was
+trimmed within 0.26%, but two ss_cold parts of the recorded draw cannot be
+trimmed within 0.3%: samples 6 and 8 end on code 0 with 1.36 and 1.22% left
+(datasheet, Trim reach at the stacked corners; trim-reach-ss in
+signoff/pending).

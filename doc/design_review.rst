@@ -5,9 +5,9 @@ The plan was reviewed twice by reading, before anything was simulated. The
 table keeps each finding that held, its severity, what was done about it, and
 the bench, test or run that covers it. R1 to R13 are from the first review,
 S1 to S4 from the second, T1 to T12 from the review of the first cut,
-which ran the first cut outside CI, and U16 and U20 from the reviews of the
-landed design and of the queued issues (the other U items belong to later
-issues and are not in the table yet). "Not run yet" means that no bench or run
+which ran the first cut outside CI, and U1, U5, U10, U16, U19 and U20 from
+the reviews of the landed design and of the queued issues (the other U items
+belong to later issues and are not in the table yet). "Not run yet" means that no bench or run
 covers the finding so far; those items are also in signoff/pending.
 
 .. list-table::
@@ -270,6 +270,51 @@ covers the finding so far; those items are also in signoff/pending.
      - crossings_refcore_headroom record: at the cold crossing the trimmed
        code is 117, where MK1's margin lies between +8 and -8 mV (codes 112
        and 120); MPD1 keeps 0.69 V. Listed in signoff/pending
+   * - U1
+     - The drift row fails in some parts under mismatch: 5 of the 30 parts
+       of the recorded draw are over 2% (2.02 to 2.26%)
+     - High
+     - Not fixed. The contributor table traces the spread (the KL copy
+       first, then the OTA, the KP copy, M1 against M2 and the comparator's
+       pair); the DC table gives 0.68 to 0.89 of the draw's sigma, and
+       transient runs at tt and ff_hot show the comparators' bias diode
+       MPD2, which a DC table cannot see, moving the drift figures by 0.09
+       to 0.26% for one sigma through the comparators' delay. Three attempts are recorded (KL copy at
+       twice the area: root sum 0.13%; faster comparators; more CTAT in IBR),
+       none of which brings nominal plus three sigma under 2% alone
+       (design notes, Drift contributors and Drift attempts)
+     - make drift-sensitivity (drift_contributors record, schematic, three
+       corners at -40, 27 and 125 C); make mismatch (drift_mismatch record,
+       10 samples of seed 31 at each corner, extracted core): nominal plus
+       three sigma 2.51, 2.60 and 2.43%; listed in signoff/pending
+       (drift-mismatch). The osc record on a new design is not run, since
+       the design did not change
+   * - U5
+     - Drift and supply held a code that the trim search would not choose
+       (5 and 118 where the search finds 2 and 120)
+     - Low
+     - Both benches take the trim search's own guide phase: the guide with
+       its 0.3% correction and the secant through a second guide, which is
+       the search's first judged code; they print it as code, and the trim
+       bench prints it as guided_code beside best_code
+     - tests/test_oscbench.py (the guided code is the search's first judged
+       code, the correction and the second guide at three or more codes);
+       the drift and supply benches of CI; make codes (codes_recorded and
+       codes_ci records): the held code is the search's in 28 of 33 parts of
+       each draw and one code below it in the other five, listed in the
+       design notes (Codes held by drift and supply)
+   * - U10
+     - The drift budget's nominal line had no lever
+     - High
+     - The split between nominal and spread comes from the contributor table
+       and the recorded draw: at the draw's drift sigma of 0.18 to 0.24% the
+       nominal would have to fall to 1.28 to 1.45%, and with the spread
+       halved to 1.6 to 1.7%, so both must move. Measured levers: the
+       comparators' speed moves the tilt by
+       about 1% but not the bow's curvature; IBR's CTAT share lowers the bow
+       only with a VTH that the headroom does not allow; the curvature term
+       for ROUT's tc2 is not built (design notes, Drift attempts)
+     - as U1; the nominal bow is judged by the drift row at each corner in CI
    * - U16
      - CI fails on a slower run: both 1 ms power-up ramps passed signoff's
        30-minute limit with some 14 ngspice processes on 8 cores
@@ -283,6 +328,16 @@ covers the finding so far; those items are also in signoff/pending.
      - two .ci/run runs on clean clones with an empty HOME, with the longest
        run of each configuration and the whole time in the README's
        bench-time table
+   * - U19
+     - Holding the search's code in drift and supply would run the search
+       twice more (about 3,000 s of CI)
+     - Medium
+     - The search's guide phase is one function that the trim, drift and
+       supply benches share; drift and supply run its one or two short
+       guides and no judged run
+     - make codes: the trim bench over the recorded draw and CI's, 10
+       samples at each corner, with guided_code (what drift and supply hold)
+       beside best_code
    * - U20
      - A later draw could replace the spread row's attempt records
      - Medium

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,23 +52,38 @@ def test_next_code_stays_in_range():
     assert oscbench.next_code({0: 0.99}, 0) == 0
 
 
-def fake_trim(monkeypatch, capsys, frequency_of_code, guide_bias=oscbench.GUIDE_READS_FAST):
-    """The trim search on a clock given as a function of the code; guides read guide_bias times it,
-    by default as fast as the search expects."""
+RUN_KINDS = {
+    oscbench.GUIDE_STOP: ("guide", (), oscbench.GUIDE_PERIODS),
+    oscbench.TRIM_STOP: ("judged", oscbench.TRIM_OPTIONS, oscbench.TRIM_PERIODS),
+    oscbench.STOP: ("held", (), oscbench.FINAL_PERIODS),
+}
+
+
+def fake_clock(monkeypatch, frequency_of_code, guide_bias=oscbench.GUIDE_READS_FAST):
+    """A clock given as a function of the code, on the ideal string; guides read guide_bias times it,
+    by default as fast as the search expects. Returns the (code, kind) of every run."""
     runs = []
 
     def oscillator(name, points, code, directory, options=(), stop=oscbench.STOP,
                    final_periods=oscbench.FINAL_PERIODS):
-        judged = stop == oscbench.TRIM_STOP
-        assert judged == (options == oscbench.TRIM_OPTIONS)
-        assert final_periods == (oscbench.TRIM_PERIODS if judged else oscbench.GUIDE_PERIODS)
-        runs.append((code, "judged" if judged else "guide"))
-        return [frequency_of_code(code) * (1 if judged else guide_bias)]
+        kind, expected_options, expected_periods = RUN_KINDS[stop]
+        assert (options, final_periods) == (expected_options, expected_periods)
+        runs.append((code, kind))
+        return [frequency_of_code(code) * (guide_bias if kind == "guide" else 1) for point in points]
 
     monkeypatch.setattr(oscbench, "rout_table", lambda directory: units_table())
     monkeypatch.setattr(oscbench, "oscillator", oscillator)
+    return runs
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def fake_trim(monkeypatch, capsys, frequency_of_code, guide_bias=oscbench.GUIDE_READS_FAST):
+    runs = fake_clock(monkeypatch, frequency_of_code, guide_bias)
     oscbench.trim(Path("."), 1.8, 27)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = printed(capsys)
     assert int(figures["judged_runs"]) == sum(kind == "judged" for _, kind in runs)
     assert int(figures["guide_runs"]) == sum(kind == "guide" for _, kind in runs)
     return figures, runs
@@ -153,6 +169,119 @@ def test_biased_guides_still_find_the_best_code(monkeypatch, capsys, units_at_1m
     assert int(figures["best_code"]) == best
     assert float(figures["best_error_pct"]) == pytest.approx(100 * errors[best], rel=1e-4)
     assert len(judged_codes(runs)) <= 2
+    # the guided code is the first judged one, which a biased guide may put a code off the best
+    assert int(figures["guided_code"]) == judged_codes(runs)[0]
+
+
+def test_guided_code_printed_where_the_search_moves_off_it(monkeypatch, capsys):
+    frequency = delayed_clock(293.4, 0.04)
+    figures, runs = fake_trim(monkeypatch, capsys, frequency, 1.006)
+    assert judged_codes(runs)[0] != judged_codes(runs)[-1]
+    assert int(figures["guided_code"]) == judged_codes(runs)[0]
+    assert int(figures["best_code"]) == judged_codes(runs)[-1]
+
+
+def fake_calibration(monkeypatch, capsys, frequency_of_code, guide_bias=oscbench.GUIDE_READS_FAST):
+    runs = fake_clock(monkeypatch, frequency_of_code, guide_bias)
+    code = oscbench.calibrated_code(Path("."))
+    figures = printed(capsys)
+    assert int(figures["code"]) == code
+    assert int(figures["guide_runs"]) == len(runs)
+    assert all(kind == "guide" for _, kind in runs)
+    return code, runs
+
+
+@pytest.mark.parametrize("units_at_1mhz", [293.4, 292.6, 180.6, 181.4])
+def test_calibrated_code_is_the_best_code_of_a_line(monkeypatch, capsys, units_at_1mhz):
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    code, runs = fake_calibration(monkeypatch, capsys, frequency)
+    errors = {candidate: abs(frequency(candidate) - 1) for candidate in range(128)}
+    assert code == min(errors, key=errors.get)
+    assert len(runs) == 2
+
+
+@pytest.mark.parametrize("units_at_1mhz", [293.4, 224.3, 180.6])
+def test_calibrated_code_is_the_first_judged_code_of_the_trim_search(monkeypatch, capsys, units_at_1mhz):
+    frequency = delayed_clock(units_at_1mhz, 0.04)
+    code, guide_runs = fake_calibration(monkeypatch, capsys, frequency, guide_bias=1.002)
+    figures, runs = fake_trim(monkeypatch, capsys, frequency, guide_bias=1.002)
+    assert runs[:len(guide_runs)] == guide_runs
+    assert judged_codes(runs)[0] == code
+    assert int(figures["guided_code"]) == code
+
+
+def test_guide_correction_lowers_the_code(monkeypatch, capsys):
+    # 1 MHz at 224.3 units is nearest code 51, which a guide read 0.3% fast gives only when it is
+    # divided by the correction: as read it gives code 52, and multiplied, code 53
+    frequency = delayed_clock(224.3, 0)
+    assert oscbench.nearest_code(frequency(52) * oscbench.GUIDE_READS_FAST, units_table()) == 52
+    assert oscbench.nearest_code(frequency(52) * oscbench.GUIDE_READS_FAST ** 2, units_table()) == 53
+    code, runs = fake_calibration(monkeypatch, capsys, frequency)
+    assert code == 51
+    assert runs == [(52, "guide")]
+
+
+@pytest.mark.parametrize("offset", [-oscbench.LINE_CODES - 1, -oscbench.LINE_CODES, -oscbench.LINE_CODES + 1,
+                                    oscbench.LINE_CODES - 1, oscbench.LINE_CODES, oscbench.LINE_CODES + 1])
+def test_second_guide_only_at_line_codes_or_more(monkeypatch, capsys, offset):
+    # an ideal string and guides that read exactly as fast as corrected predict the code exactly
+    expected = oscbench.NOMINAL_CODE + offset
+    code, runs = fake_calibration(monkeypatch, capsys, delayed_clock(173 + expected, 0))
+    assert code == expected
+    if abs(offset) >= oscbench.LINE_CODES:
+        assert runs == [(oscbench.NOMINAL_CODE, "guide"), (expected, "guide")]
+    else:
+        assert runs == [(oscbench.NOMINAL_CODE, "guide")]
+
+
+@pytest.mark.parametrize("bench", ["drift", "supply"])
+def test_drift_and_supply_hold_the_calibrated_code(monkeypatch, capsys, bench):
+    frequency = delayed_clock(180.6, 0.04)
+    code, _ = fake_calibration(monkeypatch, capsys, frequency)
+    runs = fake_clock(monkeypatch, frequency)
+    if bench == "drift":
+        oscbench.drift(Path("."), 1.6)
+    else:
+        oscbench.supply_bench(Path("."), -40)
+    figures = printed(capsys)
+    assert int(figures["code"]) == code
+    assert int(figures["guide_runs"]) == 2
+    assert runs[-1] == (code, "held")
+    assert [kind for _, kind in runs] == ["guide", "guide", "held"]
+
+
+def failing_ngspice(log_text, returncode):
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log_text)
+        return subprocess.CompletedProcess(command, returncode)
+    return run
+
+
+@pytest.mark.parametrize("log_text, returncode", [("doAnalyses: TRAN:  Timestep too small\n", 1),
+                                                  ("Error: no such vector v(clk)\n", 0)])
+def test_failed_guide_raises(monkeypatch, tmp_path, log_text, returncode):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / f"{name.lower()}.spice"))
+    monkeypatch.setattr(oscbench, "rout_table", lambda directory: units_table())
+    monkeypatch.setattr(oscbench.subprocess, "run", failing_ngspice(log_text, returncode))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        oscbench.calibrated_code(tmp_path)
+    assert (tmp_path / "guide_nominal.sp").exists()
+
+
+def test_guide_without_a_clock_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(oscbench, "rout_table", lambda directory: units_table())
+    monkeypatch.setattr(oscbench, "simulate", lambda name, lines, directory: "")
+    monkeypatch.setattr(oscbench, "header_lines", lambda title: [title])
+    with pytest.raises(MeasureError, match="cannot read"):
+        oscbench.calibrated_code(tmp_path)
+
+
+def test_code_bench_fails_outside_signoff():
+    result = subprocess.run([sys.executable, oscbench.__file__, "code"], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_bits_of_nominal_code():

@@ -74,23 +74,35 @@ def figures(folder):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", text, re.M)}
 
 
-def monte_carlo(record):
-    """Sigma of offset_mv, and of the upper trip offset_mv + hysteresis_mv / 2, for each corner of a comparator_block record."""
-    found, corner, sample = {}, None, None
+def read_record(record):
+    """Runs of a tools/record.sh record: for each corner ('## '), each run's name ('### ') and its figures."""
+    found, runs = {}, None
     with open(record) as handle:
         for line in handle:
             if line.startswith("## "):
-                corner = line[3:].strip()
-                found[corner] = []
+                runs = found.setdefault(line[3:].strip(), [])
             elif line.startswith("### "):
-                sample = {}
-                found[corner].append(sample)
-            else:
+                if runs is None:
+                    raise SensError(f"{record}: a run before any corner")
+                runs.append((line[4:].strip(), {}))
+            elif runs:
                 match = re.match(r"^(\w+) = (\S+)", line)
-                if match and sample is not None:
-                    sample[match.group(1)] = float(match.group(2))
+                if match:
+                    try:
+                        value = float(match.group(2))
+                    except ValueError:
+                        value = math.nan
+                    if not math.isfinite(value):
+                        raise SensError(f"{record}: '{line.strip()}' is not a finite number")
+                    runs[-1][1][match.group(1)] = value
+    return found
+
+
+def monte_carlo(record):
+    """Sigma of offset_mv, and of the upper trip offset_mv + hysteresis_mv / 2, for each corner of a comparator_block record."""
     result = {}
-    for corner, samples in found.items():
+    for corner, runs in read_record(record).items():
+        samples = [figures for _, figures in runs]
         offsets = [s["offset_mv"] for s in samples if "offset_mv" in s]
         uppers = [s["offset_mv"] + s["hysteresis_mv"] / 2 for s in samples if "offset_mv" in s]
         if len(offsets) > 1:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches that run the whole oscillator at chosen trim codes: trim, drift and supply."""
+"""Command benches that run the whole oscillator at chosen trim codes: trim, code, drift and supply."""
 import argparse
 import math
 import os
@@ -162,9 +162,8 @@ def judged(name, point, code, directory):
     return oscillator(name, [point], code, directory, TRIM_OPTIONS, TRIM_STOP, TRIM_PERIODS)[0]
 
 
-def trim(directory, supply, temperature):
-    table = rout_table(directory)
-    point = (supply, temperature)
+def guided_code(table, point, directory):
+    """Code chosen by the guide runs, with the nominal guide as read and every guide as corrected."""
     nominal = guide("guide_nominal", point, NOMINAL_CODE, directory)
     guides = {NOMINAL_CODE: nominal / GUIDE_READS_FAST}
     code = nearest_code(guides[NOMINAL_CODE], table)
@@ -173,6 +172,14 @@ def trim(directory, supply, temperature):
     if abs(code - NOMINAL_CODE) >= LINE_CODES:
         guides[code] = guide(f"guide_code{code}", point, code, directory) / GUIDE_READS_FAST
         code = secant_code(guides, table, code, NOMINAL_CODE)
+    return code, nominal, guides
+
+
+def trim(directory, supply, temperature):
+    table = rout_table(directory)
+    point = (supply, temperature)
+    code, nominal, guides = guided_code(table, point, directory)
+    guided = code
 
     # a code within half a step of the target is the best one, so the search stops there
     measured = {}
@@ -194,6 +201,8 @@ def trim(directory, supply, temperature):
 
     best = min(measured, key=lambda candidate: abs(error_pct(measured[candidate])))
     print(f"guide_nominal_freq_mhz = {nominal:.6g}")
+    # the code that the drift and supply benches hold, which is the search's first judged code
+    print(f"guided_code = {guided}")
     print(f"best_code = {best}")
     print(f"best_freq_mhz = {measured[best]:.6g}")
     print(f"best_error_pct = {abs(error_pct(measured[best])):.6g}")
@@ -203,12 +212,12 @@ def trim(directory, supply, temperature):
 
 
 def calibrated_code(directory, temperature_at_trim=27, supply_at_trim=1.8):
-    """The code nearest 1 MHz at 1.8 V and 27 C for this process corner, from a guide at the nominal code and ROUT."""
+    """The code that the trim search's guides choose at 1.8 V and 27 C, without its judged runs."""
     table = rout_table(directory)
-    nominal = guide("calibration", (supply_at_trim, temperature_at_trim), NOMINAL_CODE, directory)
-    code = nearest_code(nominal, table)
+    code, nominal, guides = guided_code(table, (supply_at_trim, temperature_at_trim), directory)
     print(f"calibration_freq_mhz = {nominal:.6g}")
     print(f"code = {code}")
+    print(f"guide_runs = {len(guides)}")
     return code
 
 
@@ -237,13 +246,15 @@ def supply_bench(directory, temperature):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["trim", "drift", "supply"])
+    parser.add_argument("bench", choices=["trim", "code", "drift", "supply"])
     args = parser.parse_args()
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     if args.bench == "trim":
         trim(directory, supply, temperature)
+    elif args.bench == "code":
+        calibrated_code(directory)
     elif args.bench == "drift":
         drift(directory, supply)
     else:

@@ -288,10 +288,12 @@ plate drawn open (loop row), the engine's kept and rejected counts swapped
 bit 5 wired to trim6 (calibration row, 9.2% at tt). The planted layout fault
 (tests/faults/discharge_source_on_ich.patch) is caught by LVS in timing.toml.
 
-The drift and supply benches hold the code that a guide run at the nominal
-code predicts from the routpair table at 1.8 V and 27 C, which leaves out the
-part of the period that does not scale with ROUT: at ss_cold it is code 5 and
-at ff_hot 118, where the trim search finds 2 and 120.
+The drift and supply benches hold the code that the trim search judges first:
+the same guide runs at 1.8 V and 27 C, read with the search's 0.3% correction,
+and a secant through a second guide where the code lies three or more codes
+from the nominal one. They print it, and the trim bench prints it beside its
+best code (guided_code and best_code), so `make codes` sets the two side by
+side over a draw without running the search in the drift and supply benches.
 
 The drawn cells' own rows, on their extracted netlists: the OTA's phase margin
 is 71.9 degrees or more (ota.toml, at least 60), the comparator's hysteresis
@@ -305,10 +307,13 @@ The jitter row is an estimate from .noise of the threshold, the charge current
 and the comparator, with the slope of a real ramp, not a transient noise run.
 The runs outside CI (mismatch with another seed, the trim's reach at the
 stacked corners, the crossings, the comparator and latch blocks, the model at
-codes 26 and 90) are in doc/records. Under mismatch (make mismatch, seed 31)
-the drift does not hold in every part: 1.67 to 2.30% over 5 samples at
-ss_cold and 1.66 to 2.14% at ff_hot, 3 of the 10 over 2% (listed in
-signoff/pending); the supply change stays within 0.52%.
+codes 26 and 90) are in doc/records. Under mismatch (make mismatch, seed 31,
+10 samples at each corner, extracted core) the drift does not hold in every
+part: 1.40 to 2.26%, 5 of the 30 over 2%, and nominal plus three sigma 2.43
+to 2.60% (listed in signoff/pending; its contributors are in
+doc/records/drift_contributors.txt and the design notes); the supply change
+stays within 0.58%. The trim search over the same draw leaves 2 of the 10
+ss_cold parts at code 0, 1.22 and 1.36% from 1 MHz (make codes; listed).
 
 Bench times from the CI runs of commits 01a6ab6, 110d792 and 63a23c5 (the
 last a refactor of the model bench's slot limit, kitcorners and record.sh,
@@ -368,8 +373,8 @@ that everything that failed is listed in signoff/pending.
 | `make test` | makes its own venv with pytest under build/, then the measurement scripts' tests and the generated netlist check |
 | `make layout` | draws refcore, ota, comparator and timing into build/gds (layout/draw.py); `make plots` renders doc/layout |
 | `.ci/run` | installs what it uses, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/ with no more simulator processes than cores, and prints each configuration's bench times, its own wall time and signoff/pending |
-| `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity` | block runs whose output is kept in doc/records |
-| `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep`, `make rampstart-1ms` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), the frequency from -40 to 125 C in eight steps at the drift bench's codes, and the whole oscillator from a 1 ms supply ramp at the three corners |
+| `make routpair-dc`, `make refcore-dc`, `make disable`, `make clock-edge`, `make ota-block`, `make comparator-block`, `make comparator-offset`, `make latch-block`, `make convergence`, `make sensitivity`, `make drift-sensitivity` | block runs whose output is kept in doc/records; drift-sensitivity weighs each matched group's tilt of the drift at -40, 27 and 125 C (tools/driftsens.py) |
+| `make mismatch`, `make trim-reach`, `make crossings`, `make drift-sweep`, `make rampstart-1ms`, `make codes` | long recorded runs outside CI: mismatch draws other than CI's, the trim's reach at the stacked corners, the crossings (benches/crossings.toml), the frequency from -40 to 125 C in eight steps at the drift bench's codes, the whole oscillator from a 1 ms supply ramp at the three corners, and the code that drift and supply hold beside the trim search's over the recorded draw and CI's |
 | `make engine-bench`, `make engine-reset`, `make engine-flow` | the engine's Icarus benches and its OpenROAD flow outside signoff, each in its own folder under build/ |
 | `make model-check` | the model against the whole oscillator at codes 26 and 90 at the three corners, recorded in doc/records |
 | `make lock` | copies the locked limits from the shared lock folder |

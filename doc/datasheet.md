@@ -105,7 +105,8 @@ extracted cells.
 |---|---|---|
 | A | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit a45b0eb (osc, trim, drift, supply, jitter, clock_edge, model and calibration benches, and the engine's benches and flow) | osc: nominal and samples 1 to 10 at each corner; other benches nominal |
 | B | the clock_edge bench of run A (also `make clock-edge`, doc/records/clock_edge.txt): the latch as schematic, the drawn timing cell extracted, set and reset driven through 2 kOhm with 0.3 ns edges, 5 ps step | nominal |
-| C | `make mismatch` (drift_mismatch and supply_mismatch records) | 5 samples, seed 31, at ss_cold and ff_hot |
+| C | `make mismatch` (drift_mismatch and supply_mismatch records), each part at the code that the trim search judges first | 10 samples, seed 31, at tt, ss_cold and ff_hot |
+| J | `make codes` (codes_recorded and codes_ci records): the trim bench at 1.8 V and 27 C, printing the code that drift and supply hold (guided_code) beside the search's best code | 10 samples of seed 31 (the draw of run C) and of CI's draw, at each corner |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
 | F | `signoff run signoff/powerup.toml` in the CI runs of commits 01a6ab6 and 110d792 (rampstart bench, 200 us supply ramp), the same figures in both | nominal, tt, ss_cold and ff_hot |
@@ -132,8 +133,8 @@ signoff/spreadtrim.toml) or "stretch".
 | Error before trim | code 52, from 1 MHz | -24.2 | -0.40 | +28.3 | % | within 20, **not met** | A |
 | Error after trim | trim search, 1.8 V, 27 C | -0.18 | -0.18 | +0.12 | % | within 0.3 | A |
 | Drift | -40 to 125 C from 27 C, code held | | 1.86 | 1.93 | % | 2 | A |
-| Drift under mismatch | as above | 1.66 | | 2.30 | % | 2, **not met** by 3 of 10 parts | C |
-| Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.17 | 0.43 | 0.52 | % | 1 | A, C |
+| Drift under mismatch | as above | 1.40 | | 2.26 | % | 2, **not met** by 5 of 30 parts | C |
+| Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.12 | 0.43 | 0.58 | % | 1 | A, C |
 | Start-up | en to within 1% of the final frequency | 2.9 | 4.7 | 12.8 | us | 50 | A |
 | Supply current, running | clk at its load | 11.2 | 18.4 | 32.0 | uA | 70 at typical | A |
 | Shutdown current | en low | 9.5 | 97.6 | 3007 | nA | 5000, project | A |
@@ -178,12 +179,13 @@ ramp.
 | Duty cycle, nominal (%) | 49.97 | 49.96 | 49.97 | A |
 | Cycle jitter estimate (%) | 0.088 | 0.076 | 0.093 | A |
 
-The drift and supply benches hold the code that a run at code 52 predicts from
-the ROUT table at 1.8 V and 27 C. That prediction leaves out the part of the
-period that does not scale with ROUT, so it gives codes 5 and 118 at ss_cold
-and ff_hot where the trim search finds 2 and 120. The drift and supply
-changes are taken at those codes, and they were not run at the searched
-codes. The drift figure also scatters by about 0.05% either way with the
+The drift and supply benches hold the code that the trim search judges
+first: the same guide runs at 1.8 V and 27 C, read with the search's 0.3%
+correction, and a secant through a second guide where the code lies three
+or more codes from the nominal one. At the three corners that is the code
+the search ends on (51, 2 and 120). Over run J's samples it differs from the
+search's best code by one code in 5 of 33 parts of each draw, always one
+code below it (design notes, Codes held by drift and supply). The drift figure also scatters by about 0.05% either way with the
 final window that the bench averages, against margins to 2% of 0.14, 0.09
 and 0.07% at tt, ss_cold and ff_hot.
 
@@ -206,12 +208,18 @@ the best code and 0.5% for the engine's search. The trim step is one unit,
 
 The trim is chosen at 1.8 V and 27 C. At the stacked RC corners the nominal
 part needs code 2 (ss, res and cap high) or 120 (ff, res and cap low), which
-leaves little range for mismatch. In run D every one of the 20 samples could
-be reached, so the share out of reach is 0 of 20. The ss samples need codes
-1.1 to 6.9 and the ff samples 112 to 122 when the period is taken to scale
-with ROUT alone, or about 115 to 125 once the fixed share of the period is
-allowed for. Note that 20 samples cannot show a share below about 15% at 95%
-confidence. At tt every one of the 10 CI samples keeps at least 48.5 codes
+leaves little range for mismatch. Run D estimated the code that each
+sample needs from its frequency at code 52: the ss samples need codes 1.1 to
+6.9 and the ff samples 112 to 122 when the period is taken to scale with
+ROUT alone, or about 115 to 125 at ff once the fixed share of the period is
+allowed for. That estimate is too kind at ss. Run J's trim search over the
+same draw lands two of the ten ss samples (samples 6 and 8, which run D put
+at codes 1.1 and 1.2) on code 0 with 1.36% and 1.22% left after trim,
+against the trim row's 0.3%, because the comparator's delay, a larger share
+of the period at ss, does not scale with ROUT. So 2 of 10 parts at the slow
+stacked corner cannot be trimmed to 0.3% (listed in signoff/pending,
+trim-reach-ss). Every other part of that draw, at the three corners, was
+trimmed within 0.27%. At tt every one of the 10 CI samples keeps at least 48.5 codes
 from either end of the range (run A, trim_reach row, limit 8).
 
 ## Temperature and supply
@@ -317,8 +325,9 @@ The items below stand in signoff/pending.
 |---|---|
 | Untrimmed error within 20% | out of reach at the kit's corners: -24.2 to +28.3% over run A's samples |
 | Untrimmed sigma, design rule of 1% | 1.03%, 1.33% and 0.97% at tt, ss_cold and ff_hot (make mismatch, seed 31, 30, 20 and 20 samples); the comparator's 5.6 mV offset sigma is the largest line |
-| Drift within 2% under mismatch | 1.66 to 2.30% over 10 parts at ss_cold and ff_hot, 3 of them over 2% (run C) |
+| Drift within 2% under mismatch | 1.40 to 2.26% over 30 parts at tt, ss_cold and ff_hot, 5 of them over 2%, and nominal plus three sigma 2.51, 2.60 and 2.43% (run C); the contributors and three attempts are in the design notes (Drift contributors, Drift attempts) |
 | Crossings | the whole oscillator trimmed at 1.8 V and 27 C and then run at the crossings is not run yet; at ff, 125 C, 1.6 V with res and cap high the clock reads 0.981 MHz at code 0, so a trim there cannot reach 1 MHz |
 | Enable transient | when en rises, vo1 dips to about -0.55 V for some 100 ns, because the OTA's inner nodes float up while en is low and fall through the input pair's gate capacitance at enable; the clock still starts within the start-up limit (design notes, Enable transient on vo1) |
 | Clock while the supply ramps, ff_hot | below 1.6 V the clock starts with vo1 near 0 V and gives short periods and a runt (4.4 ns high at 1.27 V on a 200 us ramp, 7.1 ns high at 1.56 V on a 1 ms ramp; runs F and I, read from their waveforms); tt and ss_cold keep 40% or more |
+| Trim at the slow stacked corner | 2 of 10 ss_cold parts of seed 31 end on code 0 with 1.36 and 1.22% left after trim, against 0.3% (run J) |
 | Cascode headroom at the cold crossing | MK1 sits at the edge of saturation near the trimmed code (about +8 to -8 mV) |
