@@ -235,7 +235,10 @@ The figures below come from `.ci/run` on a clean clone of commit a45b0eb on
 and four cell configurations ended SIGNOFF PASS. The two CI runs of commits
 01a6ab6 and 110d792 (below) gave every figure of signoff/spreadtrim.toml the
 same, with the spread row now printed as unmet and recorded out of reach, and
-the power-up row at its 200 us ramp comes from them. Whole-oscillator figures use
+the power-up row at its 200 us ramp comes from them. The drift and supply rows
+come from the CI run of commit 56a2246 (clean clone, empty HOME, 8 cores:
+47.4 minutes, 12,328 CPU-seconds by time(1), with the worst figure of every
+other row the same), where both benches first hold the trim search's code. Whole-oscillator figures use
 the extracted layouts of refcore, ota, comparator and timing, with routpair
 and the latch as schematic and their wire loads estimated. Model figures come
 from the real-number model with its parameters from block benches on the
@@ -253,8 +256,8 @@ low).
 | calibration_error, engine and model at 1.8 V, 27 C (%) | 0.5 | 0.21 (code 50) | 0.007 (code 2) | 0.11 (code 120) | met (model) |
 | calibration_time, start to done (ms) | 8 | 7.29 | 7.29 | 7.29 | met (model) |
 | model_agreement, model against transistors at codes 0, 52 and 127 (%) | 1 | 0.057 | 0.112 | 0.041 | met (model and extracted core) |
-| drift, -40 to 125 C, calibrated code (%) | 2 | 1.86 (code 51) | 1.91 (code 5) | 1.93 (code 118) | met |
-| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.52 | 0.17 | met |
+| drift, -40 to 125 C, calibrated code (%) | 2 | 1.86 (code 51) | 1.90 (code 2) | 1.88 (code 120) | met (CI run of 56a2246) |
+| supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.46 | 0.15 | met (CI run of 56a2246) |
 | startup, settling after en (us) | 50 | 4.7 | 9.3 | 3.0 | met |
 | supply_current (uA) | 70, tt | 18.4 | | | met |
 | loop_phase_margin (deg) | 45 | 65.7 | 78.4 | 54.9 | met, loop sign +1 at all three |

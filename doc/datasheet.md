@@ -106,6 +106,7 @@ extracted cells.
 | A | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit a45b0eb (osc, trim, drift, supply, jitter, clock_edge, model and calibration benches, and the engine's benches and flow) | osc: nominal and samples 1 to 10 at each corner; other benches nominal |
 | B | the clock_edge bench of run A (also `make clock-edge`, doc/records/clock_edge.txt): the latch as schematic, the drawn timing cell extracted, set and reset driven through 2 kOhm with 0.3 ns edges, 5 ps step | nominal |
 | C | `make mismatch` (drift_mismatch and supply_mismatch records), each part at the code that the trim search judges first | 10 samples, seed 31, at tt, ss_cold and ff_hot |
+| K | `signoff run signoff/spreadtrim.toml` in CI on a clean clone of commit 56a2246: the drift and supply benches at the trim search's code; the worst figure of every other row as in run A | nominal |
 | J | `make codes` (codes_recorded and codes_ci records): the trim bench at 1.8 V and 27 C, printing the code that drift and supply hold (guided_code) beside the search's best code | 10 samples of seed 31 (the draw of run C) and of CI's draw, at each corner |
 | D | `make trim-reach` (trim_reach record), osc bench at 1.8 V and 27 C | 10 samples, seed 31, at ss_cold and ff_hot processes |
 | E | `make disable` (disable record) | nominal, tt |
@@ -132,9 +133,9 @@ signoff/spreadtrim.toml) or "stretch".
 | Frequency before trim | code 52 | 0.758 | 0.996 | 1.283 | MHz | 0.7 to 1.4 | A |
 | Error before trim | code 52, from 1 MHz | -24.2 | -0.40 | +28.3 | % | within 20, **not met** | A |
 | Error after trim | trim search, 1.8 V, 27 C | -0.18 | -0.18 | +0.12 | % | within 0.3 | A |
-| Drift | -40 to 125 C from 27 C, code held | | 1.86 | 1.93 | % | 2 | A |
+| Drift | -40 to 125 C from 27 C, code held | | 1.86 | 1.90 | % | 2 | K |
 | Drift under mismatch | as above | 1.40 | | 2.26 | % | 2, **not met** by 5 of 30 parts | C |
-| Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.12 | 0.43 | 0.58 | % | 1 | A, C |
+| Supply sensitivity | 1.6 to 1.98 V from 1.8 V, code held | 0.12 | 0.43 | 0.58 | % | 1 | K, C |
 | Start-up | en to within 1% of the final frequency | 2.9 | 4.7 | 12.8 | us | 50 | A |
 | Supply current, running | clk at its load | 11.2 | 18.4 | 32.0 | uA | 70 at typical | A |
 | Shutdown current | en low | 9.5 | 97.6 | 3007 | nA | 5000, project | A |
@@ -167,7 +168,7 @@ ramp.
 | Code found by the trim search at 1.8 V, 27 C | 51 | 2 | 120 | A |
 | Error after trim at 1.8 V, 27 C (%) | -0.18 | +0.04 | +0.12 | A |
 | Half a code step at that code (%) | 0.22 | 0.28 | 0.17 | A |
-| Drift, -40 to 125 C at the corner's supply (%) | 1.86 (code 51) | 1.91 (code 5) | 1.93 (code 118) | A |
+| Drift, -40 to 125 C at the corner's supply (%) | 1.86 (code 51) | 1.90 (code 2) | 1.88 (code 120) | K |
 | Supply change, 1.6 to 1.98 V at the corner's temperature (%) | 0.43 | 0.52 | 0.17 | A |
 | Start-up, nominal and worst sample (us) | 4.7, 6.5 | 9.3, 12.8 | 3.0, 3.2 | A |
 | Supply current running, nominal (uA) | 18.4 | 13.0 | 31.2 | A |
@@ -186,8 +187,8 @@ or more codes from the nominal one. At the three corners that is the code
 the search ends on (51, 2 and 120). Over run J's samples it differs from the
 search's best code by one code in 5 of 33 parts of each draw, always one
 code below it (design notes, Codes held by drift and supply). The drift figure also scatters by about 0.05% either way with the
-final window that the bench averages, against margins to 2% of 0.14, 0.09
-and 0.07% at tt, ss_cold and ff_hot.
+final window that the bench averages, against margins to 2% of 0.14, 0.10
+and 0.12% at tt, ss_cold and ff_hot (run K).
 
 ## Frequency before and after trim
 
