@@ -834,6 +834,11 @@ act in the same way at about an eighth of MPD2's share, an estimate from the
 areas that was not run. The drift_contributors record keeps the DC table as
 the script makes it.
 
+The first runs at the three corners stopped at once: make sensitivity ran
+the deck on the extracted refcore, whose devices extraction renames, so
+every alter of a schematic name failed. The deck runs on the schematic
+(make sensitivity and make drift-sensitivity pass --schematic).
+
 The first run at ff_hot stopped in tools/driftsens.py: at -40 C the ready
 latch came up low at two points (the OTA's xm3 and the r1a string), which the
 bench's retry at looser tolerances did not mend, and the point read -0.167%
@@ -934,3 +939,7 @@ trimmed within 0.26%, but two ss_cold parts of the recorded draw cannot be
 trimmed within 0.3%: samples 6 and 8 end on code 0 with 1.36 and 1.22% left
 (datasheet, Trim reach at the stacked corners; trim-reach-ss in
 signoff/pending).
+The 191 transients of the two codes records (guides and judged runs) were
+measured with tools/oscmeasure.py's clock figures as well: every one settled
+within 9.4 us of enable, and none had a high or low time under 47.9% of the
+period.
