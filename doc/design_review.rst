@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed twice by reading, before anything was simulated. The
 table keeps each finding that held, its severity, what was done about it, and
-the bench, test or run that covers it. R1 to R13 are from the first review,
-S1 to S4 from the second, T1 to T12 from the review of the first cut,
-which ran the first cut outside CI, and U1, U5, U10, U16, U19 and U20 from
-the reviews of the landed design and of the queued issues (the other U items
-belong to later issues and are not in the table yet). "Not run yet" means that no bench or run
-covers the finding so far; those items are also in signoff/pending.
+the bench, test or run that covers it. R1 to R13 are from the first review, S1
+to S4 from the second, T1 to T12 from the review of the first cut, which ran
+the first cut outside CI, U1, U5, U10, U16, U19 and U20 from the reviews of
+the landed design and of the queued issues (the other U items belong to later
+issues and are not in the table yet), and D1 from runs of the loop and the
+power-up ramp outside the project's benches. "Not run yet" means that no bench
+or run covers the finding so far; those items are also in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +347,9 @@ covers the finding so far; those items are also in signoff/pending.
        target writes, and the lock's out_of_reach names them
      - signoff's lock item and the spread row, which prints as unmet and
        recorded out of reach; the three files
+   * - D1
+     - Loop margin with both comparators on vo1 and vbp, and the clock on a
+       1 us supply ramp
+     - Medium
+     - None yet; README and datasheet state where each falls short
+     - Not run yet (signoff/pending)

@@ -260,7 +260,7 @@ low).
 | supply, 1.6 to 1.98 V, calibrated code (%) | 1 | 0.43 | 0.46 | 0.15 | met (CI run of 56a2246) |
 | startup, settling after en (us) | 50 | 4.7 | 9.3 | 3.0 | met |
 | supply_current (uA) | 70, tt | 18.4 | | | met |
-| loop_phase_margin (deg) | 45 | 65.7 | 78.4 | 54.9 | met, loop sign +1 at all three |
+| loop_phase_margin, loop bench at code 52 with the comparators left off vo1 and vbp (deg) | 45 | 65.7 | 78.4 | 54.9 | met on the loop bench, loop sign +1 at all three; with both comparators connected as at the top level the margin is lower at every corner and falls below 45 at ff_hot at the top of the code range, the calibrated code among them, while the loop stays stable (run outside the benches, pending) |
 | core_startup, VTH after a 1 ms ramp and after a forced vx pulse (%) | 1 | 0.0002 | 0.0000 | 0.0000 | met |
 | duty (%), stretch | 47 to 53 | 49.97 | 49.96 | 49.97 | met |
 | jitter, estimate from .noise (%), stretch | 0.1 | 0.088 | 0.076 | 0.093 | met |

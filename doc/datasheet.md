@@ -247,10 +247,15 @@ value after 4.7 us (run A). VTH settles more slowly, to within 1 mV after
 en rises, vo1 dips to about -0.55 V for some 100 ns (visible in the middle
 plot), which forward biases the junctions on vo1; this is listed as not met
 below. A supply ramp from 0 V with en tied to vdd also starts the clock at
-all three corners: on a 200 us ramp the first edge comes at 1.18 to 1.50 V
-(run F), on a 1 ms ramp at 1.10 to 1.26 V (run I), and the clock then runs
-at its frequency once the supply has settled. At ff_hot it gives short periods
-and a runt while the supply is still below 1.6 V (listed below).
+all three corners. On a 200 us ramp the first edge comes at 1.18 to 1.50 V
+(run F) and on a 1 ms ramp at 1.10 to 1.26 V (run I), and on these two ramps
+the clock runs at its frequency once the supply has settled. At ff_hot they
+give short periods and a runt while the supply is still below 1.6 V. A 1 us
+ramp is in none of the runs above. Run outside them, it still starts the
+clock within the start-up limit at every corner, but at ff_hot the clock
+gives short high and low times after the supply has settled, and at tt and
+ss_cold one early clk pulse comes during the ramp, before the clock proper
+starts. Both are listed below.
 
 ![Start-up at tt. clk and en (top), VTH at vo1 (middle) and the supply current averaged over each clock period (bottom). The dashed line is the start-up figure. Run A, osc bench, tt, nominal, extracted core.](plots/startup.png)
 
@@ -329,6 +334,6 @@ The items below stand in signoff/pending.
 | Drift within 2% under mismatch | 1.40 to 2.26% over 30 parts at tt, ss_cold and ff_hot, 5 of them over 2%, and nominal plus three sigma 2.51, 2.60 and 2.43% (run C); the contributors and three attempts are in the design notes (Drift contributors, Drift attempts) |
 | Crossings | the whole oscillator trimmed at 1.8 V and 27 C and then run at the crossings is not run yet; at ff, 125 C, 1.6 V with res and cap high the clock reads 0.981 MHz at code 0, so a trim there cannot reach 1 MHz |
 | Enable transient | when en rises, vo1 dips to about -0.55 V for some 100 ns, because the OTA's inner nodes float up while en is low and fall through the input pair's gate capacitance at enable; the clock still starts within the start-up limit (design notes, Enable transient on vo1) |
-| Clock while the supply ramps, ff_hot | below 1.6 V the clock starts with vo1 near 0 V and gives short periods and a runt (4.4 ns high at 1.27 V on a 200 us ramp, 7.1 ns high at 1.56 V on a 1 ms ramp; runs F and I, read from their waveforms); tt and ss_cold keep 40% or more |
+| Clock while the supply ramps | on the 200 us and 1 ms ramps (runs F and I, read from their waveforms) the clock at ff_hot starts below 1.6 V with vo1 near 0 V and gives short periods and a runt (4.4 ns high at 1.27 V on the 200 us ramp, 7.1 ns high at 1.56 V on the 1 ms ramp), and tt and ss_cold keep 40% or more. On a 1 us ramp (run outside runs F and I, not recorded) the clock at ff_hot gives short high and low times after the supply has settled, and at tt and ss_cold one early clk pulse comes during the ramp, before the clock proper starts |
 | Trim at the slow stacked corner | 2 of 10 ss_cold parts of seed 31 end on code 0 with 1.36 and 1.22% left after trim, against 0.3% (run J) |
 | Cascode headroom at the cold crossing | MK1 sits at the edge of saturation near the trimmed code (about +8 to -8 mV) |
