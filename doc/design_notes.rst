@@ -779,9 +779,8 @@ ramp and 1.10 V on the 1 ms ramp, vo1 0.05 V), and while the core comes up
 it gives short periods and a runt (4.4 ns high at 1.27 V on the 200 us ramp;
 7.1 ns high and 17.2 ns low at 1.56 V on the 1 ms ramp). On these two ramps
 tt and ss_cold keep every high and low time at 40% or more from the first
-edge. It lies below
-the 1.6 V of the supply range; it is listed in signoff/pending
-(rampstart-runt) and not fixed here.
+edge. It lies below the 1.6 V of the supply range; it is listed in
+signoff/pending (rampstart-runt) and not fixed here.
 
 
 Drift contributors
