@@ -943,3 +943,70 @@ The 191 transients of the two codes records (guides and judged runs) were
 measured with tools/oscmeasure.py's clock figures as well: every one settled
 within 9.4 us of enable, and none had a high or low time under 47.9% of the
 period.
+
+CI time and the core pool
+-------------------------
+
+The project's CI did not finish commit 5c04d90 within its two hours. A
+clean-clone `.ci/run` of that commit (8 cores, empty HOME) took 147.1 minutes
+and 37,612 CPU-seconds by time(1), where the same benches had taken 47.4
+minutes and 12,328 CPU-seconds for commit 56a2246: that machine ran them
+about 2.2 times slower (osc 11,931 s against 5,422 s). The times at which
+signoff wrote each run's files show where the wall time went, beside the
+slower machine:
+
+* The smaller configurations ran first, on all 8 cores, for 13 minutes while
+  spreadtrim waited; for the last 7 of them only the power-up ramp at ff_hot
+  ran (777 s).
+* spreadtrim then ran with -j 5 for 75 minutes, so that each of the model
+  bench's three corners could add its second process; outside the model
+  bench those three cores stayed idle.
+* signoff starts the model bench after the 30 spread samples and the planted
+  faults after every run, so the last 38 minutes held one to four processes:
+  the model bench at reltol 1e-4 (1,550 to 1,711 s a corner with two
+  processes, 2,960 s of simulations at ss_cold) and then the routpair
+  fault's calibration reruns (1,062 and 1,155 s at tt and ff_hot).
+
+The fix has three parts.
+
+1. A pool of cores (tools/cores.py). .ci/run sets two cores aside on 6 cores
+   or more (one on 3 to 5, none below), as lock files in build/core-pool,
+   and runs spreadtrim with -j of the other cores. A command bench runs its
+   first simulation in the core that signoff counted and starts a second or
+   third only while it holds the lock of a free pool core, so the simulator
+   processes never outnumber the cores. drift and supply now run their three
+   temperatures or supplies as three ngspice runs side by side, and the model
+   and calibration benches their block benches beside the whole-oscillator
+   runs. Without the pool (signoff sim, the make targets) the same
+   simulations run one at a time with the same figures: the drift bench at
+   tt with a pool of two read the 5c04d90 CI run's figures to six digits
+   (-1.85557 and -1.41862%) in 464 s of wall and 956 s of CPU.
+2. The smaller configurations run on the pool's cores while .ci/run holds
+   their locks, and spreadtrim starts beside them at once; when they have
+   ended, .ci/run frees the pool. .ci/run also prints its own CPU time
+   (bash's times), which the CPU cap is judged by.
+3. The model bench's whole-oscillator runs are at the default tolerance,
+   as the osc, drift and supply benches are; its block benches stay at
+   reltol 1e-4 (Model, item 5). Run alone at each corner (signoff sim, no
+   mismatch, extracted core), the whole oscillator at the default tolerance
+   read fast against the CI run's reltol 1e-4 at every code:
+
+   =========  ==========  ===========  ============
+   Corner     Code 0 (%)  Code 52 (%)  Code 127 (%)
+   =========  ==========  ===========  ============
+   tt         +0.33       +0.29        +0.21
+   ss_cold    +0.27       +0.27        +0.18
+   ff_hot     +0.30       +0.25        +0.18
+   =========  ==========  ===========  ============
+
+   Against the model of the same CI run these give 0.39, 0.38 and 0.27%, so
+   the agreement figure now holds about 0.2 to 0.35% of numerical error, and
+   the row's limit is 1%. The whole bench at the default tolerance read 0.088,
+   0.110 and 0.123% and took 12.5 to 15.1 minutes a corner with its simulations
+   one at a time on this machine, but there the block benches read fast as
+   well, which is the fault that item 5 of Model fixed, so it was not taken.
+
+Not taken either: KLU in place of ngspice's default solver cut the osc run at
+tt (32 us, extracted core) from 230.7 to 216.6 s of CPU, 6%, and moved its
+frequency by 0.043% (0.996381 against 0.995956 MHz), within the default
+tolerance's own scatter but not worth a new convergence record.

@@ -7,8 +7,9 @@ the bench, test or run that covers it. R1 to R13 are from the first review, S1
 to S4 from the second, T1 to T12 from the review of the first cut, which ran
 the first cut outside CI, U1, U5, U10, U16, U19 and U20 from the reviews of
 the landed design and of the queued issues (the other U items belong to later
-issues and are not in the table yet), and D1 from runs of the loop and the
-power-up ramp outside the project's benches. "Not run yet" means that no bench
+issues and are not in the table yet), D1 from runs of the loop and the
+power-up ramp outside the project's benches, and D2 from the CI run that did
+not finish. "Not run yet" means that no bench
 or run covers the finding so far; those items are also in signoff/pending.
 
 .. list-table::
@@ -353,3 +354,13 @@ or run covers the finding so far; those items are also in signoff/pending.
      - Medium
      - None yet; README and datasheet state where each falls short
      - Not run yet (signoff/pending)
+   * - D2
+     - CI did not finish commit 5c04d90 within its two hours; a clean-clone
+       run took 147 minutes on a slower machine, 3 of 8 cores idle for most
+       of it
+     - High
+     - A pool of cores that the command benches share for side-by-side
+       simulations; spreadtrim starts beside the smaller configurations; the
+       model bench's whole-oscillator runs at the default tolerance (design
+       notes, CI time and the core pool)
+     - .ci/run on a clean clone, with its times in the README; tests/test_cores.py

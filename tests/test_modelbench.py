@@ -1,8 +1,6 @@
 import shutil
 import subprocess
 import sys
-import threading
-import time
 from pathlib import Path
 
 import pytest
@@ -200,32 +198,13 @@ def test_bench_fails_outside_signoff(monkeypatch):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def most_at_once(monkeypatch, jobs, decks=5):
-    """The largest number of simulations that simulate_together runs at once with `jobs` slots."""
-    active, peak, lock = [0], [0], threading.Lock()
-
-    def fake(name, lines, directory):
-        with lock:
-            active[0] += 1
-            peak[0] = max(peak[0], active[0])
-        time.sleep(0.05)
-        with lock:
-            active[0] -= 1
-        return name
-
-    monkeypatch.setattr(modelbench.oscbench, "simulate", fake)
-    monkeypatch.setattr(modelbench, "SLOTS", modelbench.SLOTS)
-    modelbench.set_jobs(jobs)
-    names = modelbench.simulate_together({f"deck{index}": [] for index in range(decks)}, Path("."))
-    assert names == [f"deck{index}" for index in range(decks)]
-    return peak[0]
-
-
-@pytest.mark.parametrize("jobs", [1, 2, 3])
-def test_simulations_held_to_the_slots(monkeypatch, jobs):
-    assert most_at_once(monkeypatch, jobs) == jobs
-
-
-def test_no_slot_fails():
-    with pytest.raises(MeasureError):
-        modelbench.set_jobs(0)
+def test_ramps_at_the_trims_tolerance_and_comparison_at_the_default(monkeypatch):
+    """The block benches that give C and TD run at reltol 1e-4; the whole oscillator they are
+    compared with runs at the default tolerance, as the osc bench does."""
+    monkeypatch.setattr(modelbench, "header_lines", lambda title: [title])
+    ramp = "\n".join(modelbench.ramp_deck(1.8, 127, 1.3))
+    whole = "\n".join(modelbench.transistor_deck(1.8, 127, 30.0))
+    assert ".option reltol=1e-4" in ramp
+    assert "reltol" not in whole
+    assert ".param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=1 bit6=1" in whole
+    assert "tran 1n 30u 0 3n" in whole

@@ -266,7 +266,7 @@ def test_failed_guide_raises(monkeypatch, tmp_path, log_text, returncode):
     monkeypatch.setattr(oscbench.subprocess, "run", failing_ngspice(log_text, returncode))
     with pytest.raises(MeasureError, match="ngspice failed"):
         oscbench.calibrated_code(tmp_path)
-    assert (tmp_path / "guide_nominal.sp").exists()
+    assert (tmp_path / "guide_nominal_0.sp").exists()
 
 
 def test_guide_without_a_clock_raises(monkeypatch, tmp_path):
@@ -316,3 +316,38 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):
         oscbench.environment("SIGNOFF_HEADER")
+
+
+def clock_table(path, frequency_mhz, stop_us=40.0, en_us=2.0, vdd=1.8):
+    """A table as wrdata writes it: en rising at en_us, then a square clock at frequency_mhz."""
+    period = 1.0 / frequency_mhz
+    rows, time_us = [], 0.0
+    while time_us <= stop_us:
+        clock = vdd if time_us > en_us and ((time_us - en_us) % period) < period / 2 else 0.0
+        rows.append(f"{time_us * 1e-6:.9e} {clock:.4f} {vdd if time_us >= en_us else 0.0:.4f} 1e-05")
+        time_us += period / 40
+    path.write_text("time v(clk) v(en) i(vmeas)\n" + "\n".join(rows) + "\n")
+
+
+def test_each_point_runs_in_a_deck_of_its_own(monkeypatch, tmp_path):
+    """drift's three temperatures: one deck each, at its own point, read back in the same order."""
+    monkeypatch.setattr(oscbench, "header_lines", lambda title: [title])
+    frequency_of = {"drift_0": 0.98, "drift_1": 1.0, "drift_2": 0.99}
+    decks = {}
+
+    def together(given, directory):
+        decks.update(given)
+        for name in given:
+            clock_table(directory / f"{name}.txt", frequency_of[name])
+
+    monkeypatch.setattr(oscbench, "simulate_together", together)
+    frequencies = oscbench.oscillator("drift", [(1.6, -40), (1.6, 27), (1.6, 125)], 51, tmp_path)
+    assert frequencies == pytest.approx([0.98, 1.0, 0.99], rel=1e-3)
+    assert sorted(decks) == ["drift_0", "drift_1", "drift_2"]
+    for name, temperature in (("drift_0", -40), ("drift_1", 27), ("drift_2", 125)):
+        text = "\n".join(decks[name])
+        assert f"option temp={temperature}\n" in text
+        assert "alterparam supply=1.6\n" in text
+        assert f"wrdata {name}.txt" in text
+        assert text.count("tran ") == 1
+    assert ".param bit0=1 bit1=1 bit2=0 bit3=0 bit4=1 bit5=1 bit6=0" in decks["drift_0"]

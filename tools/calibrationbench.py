@@ -46,8 +46,7 @@ def ramp_codes(table, nominal, target_mhz=1.0):
 
 
 def main():
-    # the block benches run one ngspice process at a time (modelbench's slots stay at one),
-    # so that .ci/run counts this bench as one process
+    # the block benches run side by side as the run's cores allow (cores.py)
     directory = Path(environment("SIGNOFF_DIR"))
     supply = float(environment("SIGNOFF_VDD"))
     table = rout_table(directory)

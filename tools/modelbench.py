@@ -5,7 +5,6 @@ import math
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,7 +14,15 @@ from oscbench import NOMINAL_CODE, ROOT, bits, environment, header_lines
 from oscmeasure import MeasureError
 
 MODEL = ROOT / "model" / "spreadtrim_model.sv"
+# the block benches, whose ramps give the model its C and TD, run at the trim's reltol 1e-4
+# (design notes, Model, item 5)
 SETTINGS = [f".option {option}" for option in oscbench.TRIM_OPTIONS]
+# the whole oscillator that the model is compared with runs at the default tolerance, as the
+# osc, drift and supply benches do; it reads 0.18 to 0.33% fast there against reltol 1e-4
+# (codes 0, 52 and 127 at the three corners), so the agreement figure holds that much of
+# numerical error, against the row's 1%, for less than half the run time (design notes,
+# CI time and the core pool)
+COMPARISON_SETTINGS = []
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 CODES = (0, NOMINAL_CODE, 127)
 STEP = "3n"
@@ -48,23 +55,9 @@ TABLE_LINE = re.compile(r"^(ibr|ich|vth)_code(\d+)\s*=\s*(\S+)\s*$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-# ngspice processes that one run of a bench may hold at once, however many of its threads
-# want one, so that .ci/run can count them against the machine's cores; one unless main()
-# is given --jobs
-SLOTS = threading.BoundedSemaphore(1)
-
-
-def set_jobs(jobs):
-    global SLOTS
-    if jobs < 1:
-        raise MeasureError(f"a bench needs at least one ngspice process, not {jobs}")
-    SLOTS = threading.BoundedSemaphore(jobs)
-
-
 def simulate(name, lines, directory):
-    """oscbench.simulate, once this run holds one of its slots."""
-    with SLOTS:
-        return oscbench.simulate(name, lines, directory)
+    """oscbench.simulate: one ngspice run, once this bench run holds a core for it (cores.py)."""
+    return oscbench.simulate(name, lines, directory)
 
 
 def write_rout_file(table, path):
@@ -154,11 +147,8 @@ def ramp_deck(supply, code, period_us):
 
 
 def simulate_together(decks, directory):
-    """Several decks side by side, each in an ngspice process of its own (one thread each),
-    as many at once as the run's slots allow."""
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [pool.submit(simulate, name, lines, directory) for name, lines in decks.items()]
-        return [run.result() for run in runs]
+    """oscbench.simulate_together: side by side as this run's cores allow."""
+    return oscbench.simulate_together(decks, directory)
 
 
 def nominal_ramps(directory, supply):
@@ -338,7 +328,7 @@ def stop_us(start_s, period_s):
 
 def transistor_deck(supply, code, stop):
     """The whole oscillator from en at one code."""
-    return header_lines(f"model bench, whole oscillator at code {code}") + SETTINGS + [
+    return header_lines(f"model bench, whole oscillator at code {code}") + COMPARISON_SETTINGS + [
         f".param supply={supply} en_off=1", f".param {bits(code)}",
         f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control", "set wr_singlescale", "set wr_vecnames",
         "save clk en vmeas#branch", f"tran 1n {stop:.4g}u 0 {STEP}",
@@ -361,10 +351,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", type=lambda text: tuple(int(code) for code in text.split(",")), default=CODES,
                         help="codes at which the model is compared with the whole oscillator")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes that the bench may run at once")
     args = parser.parse_args()
     compared = args.codes
-    set_jobs(args.jobs)
     if not compared or not all(0 <= code < oscbench.CODES for code in compared):
         raise MeasureError(f"codes to compare must lie in 0 to {oscbench.CODES - 1}")
     directory = Path(environment("SIGNOFF_DIR"))
@@ -373,7 +361,7 @@ def main():
     start, nominal = nominal_ramps(directory, supply)
 
     # the whole oscillator at each code runs beside the remaining block benches, one
-    # ngspice process each as the slots allow, with its length from the start and the nominal period
+    # ngspice process each as the run's cores allow, with its length from the start and the nominal period
     stops = {code: stop_us(start, 1e-6 * nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
              for code in compared}
     with ThreadPoolExecutor(max_workers=len(compared) + 1) as pool:

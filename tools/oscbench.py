@@ -6,9 +6,12 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import oscmeasure
+from cores import Cores
 from oscmeasure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,7 +58,33 @@ def bits(code):
     return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(7))
 
 
+_CORES = []
+_CORES_LOCK = threading.Lock()
+
+
+def cores():
+    """This run's cores (cores.py), read from the environment once."""
+    with _CORES_LOCK:
+        if not _CORES:
+            _CORES.append(Cores.from_environment())
+        return _CORES[0]
+
+
 def simulate(name, lines, directory):
+    """One ngspice run, once this bench run holds a core for it."""
+    with cores().take():
+        return run_ngspice(name, lines, directory)
+
+
+def simulate_together(decks, directory):
+    """Several decks side by side, each in an ngspice process of its own (one thread each),
+    as many at once as this run's cores allow."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(simulate, name, lines, directory) for name, lines in decks.items()]
+        return [run.result() for run in runs]
+
+
+def run_ngspice(name, lines, directory):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
@@ -98,17 +127,19 @@ def parse_table(text):
 
 
 def oscillator(name, points, code, directory, options=(), stop=STOP, final_periods=FINAL_PERIODS):
-    """Frequency at each (supply, temperature) point, in one ngspice run at one code."""
-    lines = header_lines(f"{name} at code {code}")
-    lines += [f".option {option}" for option in options]
-    lines += [f".param supply={points[0][0]} en_off=1", f".param {bits(code)}",
-              f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control",
-              "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch"]
+    """Frequency at each (supply, temperature) point at one code: each point an ngspice run of
+    its own, side by side as the cores allow."""
+    decks = {}
     for index, (supply, temperature) in enumerate(points):
-        lines += [f"alterparam supply={supply}", "reset", f"option temp={temperature}",
-                  f"tran 1n {stop} 0 3n", f"wrdata {name}_{index}.txt v(clk) v(en) i(vmeas)", "destroy all"]
-    lines += [".endc", ".end"]
-    simulate(name, lines, directory)
+        lines = header_lines(f"{name} at code {code}, {supply} V, {temperature} C")
+        lines += [f".option {option}" for option in options]
+        lines += [f".param supply={supply} en_off=1", f".param {bits(code)}",
+                  f".include {ROOT / 'benches' / 'oscillator.inc'}", ".control",
+                  "set wr_singlescale", "set wr_vecnames", "save clk en vmeas#branch",
+                  f"alterparam supply={supply}", "reset", f"option temp={temperature}",
+                  f"tran 1n {stop} 0 3n", f"wrdata {name}_{index}.txt v(clk) v(en) i(vmeas)", ".endc", ".end"]
+        decks[f"{name}_{index}"] = lines
+    simulate_together(decks, directory)
     frequencies = []
     for index, (supply, temperature) in enumerate(points):
         table = oscmeasure.read_table(directory / f"{name}_{index}.txt")

@@ -71,8 +71,11 @@ bench's judged runs do, because at the default tolerance the model read 0.3%
 fast at ss (design notes, Model). The model bench (row model_agreement) then
 runs the model and the whole oscillator from en at codes 0, 52 and 127,
 each transient in an ngspice process of its own beside the remaining block
-benches, two processes at a time in CI (model_jobs), and prints the worst
-difference. The calibration bench (rows
+benches, as many at a time as the run's own core and the free cores of CI's
+pool allow (tools/cores.py), and prints the worst difference. The whole
+oscillator there runs at the default tolerance, where it reads 0.18 to 0.33%
+fast against reltol 1e-4, so the figure holds that much of numerical error
+(design notes, CI time and the core pool). The calibration bench (rows
 calibration_error and calibration_time, tools/calibrationbench.py with
 benches/calibration_tb.sv) makes the same block benches at 1.8 V and 27 C,
 ramping the end of the range only on the side of the code that the nominal
@@ -407,13 +410,18 @@ rampstart-1ms), because its runs take 10 to 17 minutes each. The core's own
 1 ms ramp (corestart, core_startup row) stays in CI.
 
 .ci/run never runs more simulator processes than the machine has cores
-(nproc): it runs the smaller configurations first, packed into the cores (the
-power-up ramp's three corners side by side, each drawn cell with one), then
-signoff/spreadtrim.toml alone. There every bench run is one ngspice process
-except the model bench's, which holds model_jobs (a [vars] entry, 2 from six
-cores up, else 1), and its three corners may run at once, so spreadtrim's -j
-is the largest J with J + min(J, 3) (model_jobs - 1) at most nproc: 5 on
-8 cores. The engine flow runs on one thread.
+(nproc). Every bench run is one process of one thread, which signoff counts
+in its -j. On 6 cores or more .ci/run sets two cores aside as a pool (one on 3
+to 5 cores, none below), as lock files in build/core-pool named by the
+environment variable SPREADTRIM_CORE_POOL, and runs spreadtrim with -j of the
+other cores. A command bench that has simulations which do not wait on each
+other (drift's three temperatures, supply's three supplies, the model and
+calibration benches' block benches and whole-oscillator runs) runs the first
+in its own core and the others only while it holds a free pool core
+(tools/cores.py); without the pool they run one at a time with the same
+figures. The smaller configurations run first on the pool's cores, packed
+into them, while .ci/run holds the pool and spreadtrim starts beside them;
+then .ci/run frees the pool. The engine flow runs on one thread.
 
 Each drawn cell has its own configuration (signoff/refcore.toml, ota.toml,
 comparator.toml, timing.toml) with the three corners, one row on that block,
