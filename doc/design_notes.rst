@@ -1006,6 +1006,28 @@ The fix has three parts.
    one at a time on this machine, but there the block benches read fast as
    well, which is the fault that item 5 of Model fixed, so it was not taken.
 
+A first CI run with these three parts (commit a2fd217, clean clone, empty
+HOME, 8 cores, on a machine that ran the osc samples about 1.4 times faster
+than for 5c04d90) spent its last half hour on two items that ran with cores
+idle: the model bench's three corners, which started only after the spread
+samples (46 to 66 minutes), and the routpair fault's calibration reruns.
+signoff gives each planted fault its -j divided by the number of faults, two
+cores here, so the three corners of that rerun ran in two waves, each two
+reltol 1e-4 ramps in series. Two more parts follow from it:
+
+4. The routpair fault aims at a row of its own, calibration_error_tt: the
+   calibration row's figure at tt alone, which reuses that row's tt run. With
+   the fault the engine ended 9.18% off at tt and 0.008 and 0.11% off at
+   ss_cold and ff_hot, so only the tt run catches it, and the rerun needs
+   that run alone.
+5. The osc runs last 36 us below 1.7 V, 26 us up to 1.9 V and 22 us above,
+   still 16 periods after the slowest settling seen at each corner (12.8, 6.5
+   and 3.2 us). Cut to those lengths, the 33 osc runs of the 5c04d90 CI run
+   read within 0.055, 0.047 and 0.059% of their full-length frequency (ss_cold,
+   tt, ff_hot), 0.04% of their duty and 0.49% of their supply current, with
+   the same settling times and shortest pulses (tools/oscmeasure.py on the
+   saved waveforms, cut at the new lengths).
+
 Not taken either: KLU in place of ngspice's default solver cut the osc run at
 tt (32 us, extracted core) from 230.7 to 216.6 s of CPU, 6%, and moved its
 frequency by 0.043% (0.996381 against 0.995956 MHz), within the default
