@@ -15,8 +15,8 @@ save clk en xdut.vx xdut.vo1 vmeas#branch
 * 36 us below 1.7 V (ss_cold, 0.77 MHz, settled by 12.8 us), 26 us up to 1.9 V (tt,
 * 6.5 us) and 22 us above (ff_hot, 1.27 MHz, 3.2 us). On the 33 CI runs of commit
 * 5c04d90 these read within 0.06% of the 40, 32 and 26 us runs in frequency, 0.04% in
-* duty and 0.5% in supply current, with the same settling and shortest pulse (design
-* notes, CI time and the core pool).
+* duty and 0.5% in supply current, with the same shortest pulse and slowest settling
+* (design notes, CI time and the core pool).
 if @vsupply[dc] < 1.7
   tran 1n 36u 0 3n
 else

@@ -750,6 +750,8 @@ The fix has three parts.
    most nproc: 5 on 8 cores. The calibration bench runs its block benches
    one at a time (16 s more at most), and the engine flow runs on one thread,
    with the same violations and slacks as on two (0, 20.255 and 0.092 ns).
+   (The model_jobs scheme has since given way to a pool of cores: CI time
+   and the core pool, below.)
 3. Signoff's patience is left as it is: a longer time-out only makes a slow
    run slower to judge.
 
@@ -1007,13 +1009,15 @@ The fix has three parts.
    well, which is the fault that item 5 of Model fixed, so it was not taken.
 
 A first CI run with these three parts (commit a2fd217, clean clone, empty
-HOME, 8 cores, on a machine that ran the osc samples about 1.4 times faster
-than for 5c04d90) spent its last half hour on two items that ran with cores
-idle: the model bench's three corners, which started only after the spread
-samples (46 to 66 minutes), and the routpair fault's calibration reruns.
-signoff gives each planted fault its -j divided by the number of faults, two
-cores here, so the three corners of that rerun ran in two waves, each two
-reltol 1e-4 ramps in series. Two more parts follow from it:
+HOME, 8 cores, on a machine that ran the osc benches 1.36 times faster than
+for 5c04d90) was green in 89.9 minutes and 28,688 CPU-seconds, with every
+figure as before but the model agreement (0.385, 0.376 and 0.270%). It ended
+on two items that ran with cores idle: the model bench's three corners, which
+signoff starts only after the spread samples (46 to 66 minutes), and the
+planted faults (24 minutes). signoff gives each planted fault its -j divided
+by the number of faults, two cores here, so the three corners of the routpair
+fault's calibration rerun ran in two waves, each two reltol 1e-4 ramps in
+series. Two more parts follow from it:
 
 4. The routpair fault aims at a row of its own, calibration_error_tt: the
    calibration row's figure at tt alone, which reuses that row's tt run. With
@@ -1025,8 +1029,22 @@ reltol 1e-4 ramps in series. Two more parts follow from it:
    and 3.2 us). Cut to those lengths, the 33 osc runs of the 5c04d90 CI run
    read within 0.055, 0.047 and 0.059% of their full-length frequency (ss_cold,
    tt, ff_hot), 0.04% of their duty and 0.49% of their supply current, with
-   the same settling times and shortest pulses (tools/oscmeasure.py on the
-   saved waveforms, cut at the new lengths).
+   the same shortest pulses and the same slowest settling, 12.76 us
+   (tools/oscmeasure.py on the saved waveforms, cut at the new lengths). In 4
+   of the 33 the settling time moved, by -2.6 to +1.3 us, because a period
+   that lies near the 1% band while VTH still settles falls on the other side
+   of it against the shorter final mean: the ss_cold nominal part now reads
+   10.6 us against 9.3 us.
+
+The CI run of commit 0da476a (clean clone, empty HOME, 8 cores) was green in
+77.7 minutes and 29,163 CPU-seconds, with the planted faults down from 24 to
+7 minutes and every figure as in the run of a2fd217 but those of the osc runs
+(item 5). That machine ran trim, drift, supply and the power-up ramp 1.4 to
+1.8 times slower than for a2fd217, so the longest run, drift at ff_hot, took
+1,510 s of signoff's 1,800, and the smaller configurations took 32 minutes on
+the pool's cores. The CPU time, about 29,000 s, is still over the plan's
+8,000, and a 2-core machine, which has no pool, would need about four hours;
+both stay in signoff/pending (ci-time).
 
 Not taken either: KLU in place of ngspice's default solver cut the osc run at
 tt (32 us, extracted core) from 230.7 to 216.6 s of CPU, 6%, and moved its

@@ -325,8 +325,9 @@ or run covers the finding so far; those items are also in signoff/pending.
        recorded; .ci/run never runs more simulator processes than cores:
        the smaller configurations packed into the cores first, then
        spreadtrim with its -j reduced by the model bench's side-by-side runs
-       (model_jobs), the calibration bench and the engine flow at one
-       process each (design notes, CI load and the power-up ramp)
+       (model_jobs, since replaced by the pool of D2), the calibration bench
+       and the engine flow at one process each (design notes, CI load and the
+       power-up ramp)
      - two .ci/run runs on clean clones with an empty HOME, with the longest
        run of each configuration and the whole time in the README's
        bench-time table
@@ -361,6 +362,10 @@ or run covers the finding so far; those items are also in signoff/pending.
      - High
      - A pool of cores that the command benches share for side-by-side
        simulations; spreadtrim starts beside the smaller configurations; the
-       model bench's whole-oscillator runs at the default tolerance (design
-       notes, CI time and the core pool)
-     - .ci/run on a clean clone, with its times in the README; tests/test_cores.py
+       model bench's whole-oscillator runs at the default tolerance; the
+       routpair fault on the tt row alone; osc runs of 36, 26 and 22 us
+       (design notes, CI time and the core pool)
+     - .ci/run on clean clones of commits a2fd217 and 0da476a (89.9 and 77.7
+       minutes, 8 simulator processes at most), with the bench times in the
+       README; tests/test_cores.py. The 8,000 CPU-seconds of the plan are not
+       met (ci-time in signoff/pending)

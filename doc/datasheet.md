@@ -113,6 +113,7 @@ extracted cells.
 | F | `signoff run signoff/powerup.toml` in the CI runs of commits 01a6ab6 and 110d792 (rampstart bench, 200 us supply ramp), the same figures in both | nominal, tt, ss_cold and ff_hot |
 | I | `make rampstart-1ms` (rampstart_1ms record): the rampstart bench with a 1 ms supply ramp | nominal, tt, ss_cold and ff_hot |
 | G | the model and calibration benches of run A: the real-number model with its parameters from block benches on the same netlists, and the engine around it in Icarus | nominal |
+| L | the model bench in CI on clean clones of commits a2fd217 and 0da476a, the same figures in both: the model with its block benches at reltol 1e-4 against the whole oscillator at the default tolerance, which reads 0.18 to 0.33% fast against reltol 1e-4 (design notes, CI time and the core pool) | nominal |
 | H | `make drift-sweep` (drift_sweep bench, drift_sweep records): the osc deck at the code that run A's drift bench held, one run at each of -40, -20, 0, 27, 50, 75, 100 and 125 C at the corner's supply | nominal |
 
 The osc bench's 3 ns step crosses a clock edge in one step, so the edges come
@@ -150,7 +151,7 @@ signoff/spreadtrim.toml) or "stretch".
 | Supply at the first clock edge, 1 ms ramp | en tied to vdd | 1.10 | 1.14 | 1.26 | V | | I |
 | Calibration error | engine and model, 1.8 V, 27 C | 0.007 | 0.21 | 0.21 | % | 0.5 | G |
 | Calibration time | start to done | 7.29 | 7.29 | 7.29 | ms | 8 | G |
-| Model agreement | model frequency against transistors, codes 0, 52 and 127 | 0.041 | 0.057 | 0.112 | % | 1 | G |
+| Model agreement | model frequency against transistors, codes 0, 52 and 127 | 0.270 | 0.385 | 0.385 | % | 1 | L |
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the jitter bench combines the .noise of
@@ -300,8 +301,8 @@ around it.
 | Error before calibration, code 52, 1.8 V, 27 C (%) | | -0.62 | -21.2 | +29.0 | G, model |
 | Error after calibration, 1.8 V, 27 C (calibration.error_pct, %) | 0.5 | +0.21 | +0.007 | +0.11 | G, model |
 | Start to done (calibration.done_ms, ms) | 8 | 7.29 | 7.29 | 7.29 | G, model |
-| Model against transistors, worst of codes 0, 52 and 127 (model.agreement_pct, %) | 1 | 0.057 | 0.112 | 0.041 | G, model and extracted core |
-| Model against transistors at codes 26 and 90 (%) | | 0.083 | 0.088 | 0.181 | model_check record, model and extracted core |
+| Model against transistors, worst of codes 0, 52 and 127 (model.agreement_pct, %) | 1 | 0.385 | 0.376 | 0.270 | L, model and extracted core |
+| Model against transistors at codes 26 and 90 (%) | | 0.083 | 0.088 | 0.181 | model_check record, model and extracted core, whole oscillator at reltol 1e-4 (made before run L) |
 
 ## Layout
 
