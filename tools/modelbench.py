@@ -55,11 +55,6 @@ TABLE_LINE = re.compile(r"^(ibr|ich|vth)_code(\d+)\s*=\s*(\S+)\s*$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-def simulate(name, lines, directory):
-    """oscbench.simulate: one ngspice run, once this bench run holds a core for it (cores.py)."""
-    return oscbench.simulate(name, lines, directory)
-
-
 def write_rout_file(table, path):
     """ROUT in ohm, one line a code, from the table in kohm."""
     if sorted(table) != list(range(oscbench.CODES)):
@@ -146,17 +141,12 @@ def ramp_deck(supply, code, period_us):
         ".endc", ".end"]
 
 
-def simulate_together(decks, directory):
-    """oscbench.simulate_together: side by side as this run's cores allow."""
-    return oscbench.simulate_together(decks, directory)
-
-
 def nominal_ramps(directory, supply):
     """Start-up delay from en, and beside it ramps from the operating point at the nominal code."""
     start_lines = ramp_head(supply) + [".control", "set wr_singlescale", "set wr_vecnames", "save en phib",
                                        f"stop when v(phib) < {supply / 2}", f"tran 1n {START_STOP} 0 {START_STEP}",
                                        "wrdata model_start.txt v(en) v(phib)", ".endc", ".end"]
-    simulate_together({"model_start": start_lines, "model_ramp": ramp_deck(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ)},
+    oscbench.simulate_together({"model_start": start_lines, "model_ramp": ramp_deck(supply, NOMINAL_CODE, 1 / MIN_FREQ_MHZ)},
                       directory)
     start = start_delay(oscmeasure.read_table(directory / "model_start.txt"), supply)
     return start, ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{NOMINAL_CODE}.txt"), supply)
@@ -172,7 +162,7 @@ def other_ramps(directory, supply, table, codes, nominal):
     decks = {f"model_ramp_code{code}": ramp_deck(supply, code, nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
              for code in others}
     if decks:
-        simulate_together(decks, directory)
+        oscbench.simulate_together(decks, directory)
     ramps = {NOMINAL_CODE: nominal}
     for code in others:
         ramps[code] = ramp_figures(oscmeasure.read_table(directory / f"model_ramp_{code}.txt"), supply)
@@ -191,7 +181,7 @@ def core_bench(directory, supply, holds):
                                               f"let vth_code{code} = v(vo1)",
                                               f"print ibr_code{code} ich_code{code} vth_code{code}"]
     lines += [".endc", ".end"]
-    return parse_core(simulate("model_core", lines, directory), holds)
+    return parse_core(oscbench.simulate("model_core", lines, directory), holds)
 
 
 def parse_core(text, codes):
@@ -365,7 +355,7 @@ def main():
     stops = {code: stop_us(start, 1e-6 * nominal_period_us(nominal) * table[code] / table[NOMINAL_CODE])
              for code in compared}
     with ThreadPoolExecutor(max_workers=len(compared) + 1) as pool:
-        runs = [pool.submit(simulate, f"model_osc_{code}", transistor_deck(supply, code, stop), directory)
+        runs = [pool.submit(oscbench.simulate, f"model_osc_{code}", transistor_deck(supply, code, stop), directory)
                 for code, stop in stops.items()]
         blocks = pool.submit(finish_parameters, directory, supply, table, CODES, start, nominal)
         found = blocks.result()
